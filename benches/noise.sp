@@ -1,0 +1,71 @@
+* SWATH sampled noise: .noise in track, top-plate clusters biased from a transient
+
+Vsup vdd 0 {vdd}
+Vclk01 clk01 0 pulse(0 1 10n 0.5n 0.5n 199.5n 500n)
+Bclk clk 0 v=v(vdd)*v(clk01)
+
+* mid-scale input
+Vsp vsp 0 dc 0.75 ac 1
+Vsn vsn 0 dc 0.75
+Rsp vsp vinp 1k
+Rsn vsn vinn 1k
+
+.include ../spice/swath_core.spice
+.include ../spice/swath.spice
+Xdut clk vinp vinn vhp vhn vdd 0 swath
+Xload vhp vhn vdd 0 swath_cmp_load
+
+* Cb leaves both plates without a DC path in track, and the latch has two DC states. The plates
+* are held at their transient track voltages through noiseless conductances (G elements) and the
+* latch is pinned to the bottom plate, so the operating point is the one the switch really sees.
+* At 125 C the top-plate cluster leaks about 0.4 nA, which would move it by 0.4 V through
+* 1 GOhm, so 10 MOhm is used, and the bench prints the transient and operating-point voltages.
+Vbiasp biasp 0 dc 0
+Vbiasn biasn 0 dc 0
+Gbiasp biasp xdut.xcore.xbp.top biasp xdut.xcore.xbp.top 0
+Gbiasn biasn xdut.xcore.xbn.top biasn xdut.xcore.xbn.top 0
+Vbotp botp 0 dc 0
+Vbotn botn 0 dc 0
+Gbotp botp xdut.xcore.bottomp botp xdut.xcore.bottomp 0
+Gbotn botn xdut.xcore.bottomn botn xdut.xcore.bottomn 0
+Glatchp botp xdut.xcore.xbp.latch botp xdut.xcore.xbp.latch 0
+Glatchn botn xdut.xcore.xbn.latch botn xdut.xcore.xbn.latch 0
+
+.control
+* track voltages, with the bias conductances at zero
+tran 0.5n 1.7u
+meas tran vtopp find v(xdut.xcore.xbp.top) at=1.6u
+meas tran vtopn find v(xdut.xcore.xbn.top) at=1.6u
+meas tran vbotp find v(xdut.xcore.bottomp) at=1.6u
+meas tran vbotn find v(xdut.xcore.bottomn) at=1.6u
+echo "# plate bias in track: top $&vtopp V, bottom $&vbotp V (p), top $&vtopn V, bottom $&vbotn V (n)"
+
+* hold clk high and bias the clusters
+alter vclk01 dc = 1
+alter @vclk01[pulse] = [ 1 1 0 1n 1n 1 2 ]
+alter vbiasp dc = $&vtopp
+alter vbiasn dc = $&vtopn
+alter vbotp dc = $&vbotp
+alter vbotn dc = $&vbotn
+alter @gbotp[gain] = 1e-7
+alter @gbotn[gain] = 1e-7
+alter @glatchp[gain] = 1e-4
+alter @glatchn[gain] = 1e-4
+alter @gbiasp[gain] = 1e-7
+alter @gbiasn[gain] = 1e-7
+op
+let topp_op = v(xdut.xcore.xbp.top)
+let gatep_op = v(xdut.xcore.gatep)
+echo "# operating point: top plate $&topp_op V, switch gate $&gatep_op V"
+
+noise v(vhp,vhn) vsp dec 20 1k 100G
+* Integrate the spectrum here. ngspice's own onoise_total read 9291 uV for a spectrum whose
+* trapezoidal integral is 86 uV (tt, 27 C).
+setplot noise1
+let vsq = integ(onoise_spectrum*onoise_spectrum)
+let last = length(vsq) - 1
+let vn = sqrt(vsq[last])*1e6
+echo "vn_uv = $&vn"
+echo "# vn_uv is an estimate from .noise in track, not a sampled-noise simulation"
+.endc
+.end

@@ -1,0 +1,302 @@
+"""Tests of the device-stress bench's flattener, reducer and failure paths."""
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+_spec = importlib.util.spec_from_file_location("stress", ROOT / "scripts" / "stress.py")
+stress = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(stress)
+
+Mos = stress.Mos
+
+
+def case(name):
+    path = CASES / name
+    return [(str(path), path.read_text())]
+
+
+def waves(count=201, step=1e-9, **nodes):
+    """Time axis and constant or array node voltages."""
+    time = np.arange(count) * step
+    voltages = {name: np.broadcast_to(np.asarray(value, dtype=float), (count,)).copy()
+                for name, value in nodes.items()}
+    return time, voltages
+
+
+def spike(count, base, index, value):
+    wave = np.full(count, float(base))
+    wave[index] = value
+    return wave
+
+
+def everywhere(time):
+    return np.ones(len(time), dtype=bool)
+
+
+def write_raw(path, names, table, points=None, cut=0):
+    points = len(table) if points is None else points
+    lines = ["Title: * synthetic", "Date: none", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {points}",
+             "Variables:"]
+    lines += [f"\t{i}\t{name}\t{'time' if i == 0 else 'voltage'}" for i, name in
+              enumerate(names)]
+    body = np.asarray(table, dtype="<f8").tobytes()
+    Path(path).write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body[:len(body) - cut])
+
+
+# flattener
+
+def test_flatten_two_levels():
+    devices, diodes = stress.flatten(case("stress_hierarchy.spice"))
+    found = {device.name: device for device in devices}
+    assert len(devices) == 6
+    assert found["xtop.xleft.xm1"] == Mos("xtop.xleft.xm1", "n", "xtop.inner", "p", "0", "0")
+    assert found["xtop.xleft.xm2"] == Mos("xtop.xleft.xm2", "p", "xtop.inner", "p",
+                                          "supply", "supply")
+    assert found["xtop.xleft.xm3"] == Mos("xtop.xleft.xm3", "n", "xtop.inner", "supply",
+                                          "xtop.xleft.mid", "0")
+    assert found["xtop.xright.xm1"] == Mos("xtop.xright.xm1", "n", "n", "xtop.inner", "0", "0")
+    assert found["xtop.xright.xm3"] == Mos("xtop.xright.xm3", "n", "n", "p",
+                                           "xtop.xright.mid", "0")
+    assert [device.kind for device in devices].count("p") == 2
+    assert diodes == [stress.Diode("xtop.xd1", "xtop.inner", "supply")]
+
+
+def test_flatten_rejects_mos_without_bulk():
+    with pytest.raises(stress.StressError, match="3 nodes, not 4"):
+        stress.flatten(case("stress_garbled.spice"))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("Xbad a b vdd stress_leaf", "ports"),
+    ("Xbad a b c d nowhere", "unknown subcircuit"),
+    ("Xbad a b c d sky130_fd_pr__nfet_01v8 w=1 0.15", "cannot read"),
+    ("Mbad a b c d nmos_level1 w=1", "not a kit transistor"),
+])
+def test_flatten_rejects_bad_instances(line, message):
+    sources = case("stress_hierarchy.spice") + [("extra", line)]
+    with pytest.raises(stress.StressError, match=message):
+        stress.flatten(sources)
+
+
+def test_flatten_needs_devices():
+    with pytest.raises(stress.StressError, match="no MOS"):
+        stress.flatten([("empty", "* nothing\nR1 a 0 1k\n")])
+
+
+# reducer
+
+def test_peak_finds_device_quantity_and_instant():
+    count, index = 201, 137
+    time, voltages = waves(count, d=1.8, g=spike(count, 0.9, index, 0.2), s=0.0, b=0.0)
+    device = Mos("x.m", "n", "d", "g", "s", "b")
+    result = stress.reduce_stress([device], time, voltages, everywhere(time))
+    peak = result["peak"]
+    assert peak.value == pytest.approx(1.8, abs=1e-12)
+    assert peak.quantity == "vds"
+    assert peak.time == pytest.approx(time[0])
+
+    # raise the gate spike so that the gate-drain voltage leads, at the spike
+    voltages["g"][index] = -0.3
+    peak = stress.reduce_stress([device], time, voltages, everywhere(time))["peak"]
+    assert (peak.quantity, peak.value) == ("vgd", pytest.approx(2.1, abs=1e-12))
+    assert peak.time == pytest.approx(time[index])
+
+
+def test_swapped_gate_and_drain_changes_the_quantity():
+    time, voltages = waves(d=1.8, g=0.2, s=0.0, b=0.0)
+    right = Mos("x.m", "n", "d", "g", "s", "b")
+    swapped = Mos("x.m", "n", "g", "d", "s", "b")
+    idle = Mos("x.idle", "n", "s", "s", "s", "b")
+    mask = everywhere(time)
+    assert stress.reduce_stress([right, idle], time, voltages, mask)["peak"].quantity == "vds"
+    assert stress.reduce_stress([swapped, idle], time, voltages, mask)["peak"].quantity == "vgs"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_device_in_either_order(order):
+    count = 101
+    time, voltages = waves(count, g1=spike(count, 0.0, 20, 1.7), g2=spike(count, 0.0, 70, 1.9),
+                           s=0.0)
+    devices = [Mos("x.low", "n", "s", "g1", "s", "s"), Mos("x.high", "n", "s", "g2", "s", "s")]
+    devices = [devices[i] for i in order]
+    result = stress.reduce_stress(devices, time, voltages, everywhere(time))
+    assert result["peak"].device == "x.high"
+    assert result["peak"].value == pytest.approx(1.9)
+    assert result["peak"].time == pytest.approx(time[70])
+    assert [worst.device for worst in result["ranked"]] == ["x.high", "x.low"]
+
+
+def test_static_ignores_peaks_outside_the_windows():
+    count = 101
+    time, voltages = waves(count, d=spike(count, 1.2, 50, 1.96), g=0.0, s=0.0, b=0.0)
+    device = Mos("x.m", "n", "d", "g", "s", "b")
+    mask = (time < 40e-9) | (time > 60e-9)
+    result = stress.reduce_stress([device], time, voltages, mask)
+    assert result["peak"].value == pytest.approx(1.96)
+    assert result["static"].value == pytest.approx(1.2)
+
+
+def test_gate_bulk_counts_only_while_off():
+    # at t0 both devices are off with 1.9 V and 1.85 V from gate to bulk, at t1 both are
+    # fully on with 1.95 V from gate to bulk
+    time, voltages = waves(2, ng=[1.9, 1.95], nd=[1.9, 0.0], ns=[1.9, 0.0], nb=0.0,
+                           pg=[0.1, 0.0], pd=[0.1, 1.95], ps=[0.1, 1.95], pb=1.95)
+    nmos = Mos("x.n", "n", "nd", "ng", "ns", "nb")
+    pmos = Mos("x.p", "p", "pd", "pg", "ps", "pb")
+    for device, expected in ((nmos, 1.9), (pmos, 1.85)):
+        off = stress.reduce_stress([device], time, voltages, everywhere(time))["gate_bulk_off"]
+        assert off.value == pytest.approx(expected)
+        assert off.time == time[0]
+
+    # read as the other type, each device is off at t1 as well
+    for device in (nmos, pmos):
+        flipped = Mos(device.name, "p" if device.kind == "n" else "n", *device.nodes)
+        off = stress.reduce_stress([flipped], time, voltages, everywhere(time))["gate_bulk_off"]
+        assert off.value == pytest.approx(1.95)
+
+
+def test_off_threshold_and_sign():
+    vgs = np.array([0.29, 0.31, -1.0, -0.29, -0.31])
+    vgd = np.array([0.29, -1.0, -1.0, -0.29, -0.31])
+    assert list(stress.channel_off("n", vgs, vgd)) == [True, False, True, True, True]
+    assert list(stress.channel_off("p", vgs, vgd)) == [True, False, False, True, False]
+
+
+def test_missing_node_fails():
+    time, voltages = waves(d=1.0, g=0.0, s=0.0)
+    with pytest.raises(stress.StressError, match="node b is missing"):
+        stress.reduce_stress([Mos("x.m", "n", "d", "g", "s", "b")], time, voltages,
+                             everywhere(time))
+
+
+def test_junction_forward_bias():
+    count = 11
+    time, voltages = waves(count, body=spike(count, 0.0, 6, 0.5), vin=spike(count, 0.6, 6, 0.2),
+                           vh=0.6, gate=0.0, vdd=1.8)
+    switch = Mos("x.sw", "n", "vin", "gate", "vh", "body")
+    other = Mos("x.other", "n", "vdd", "gate", "vh", "gate")
+    well = stress.Diode("x.dpw", "body", "vdd")
+    worst = stress.junction_forward([other, switch], [well], time, voltages)
+    assert (worst.device, worst.quantity) == ("x.sw", "vbd")
+    assert worst.value == pytest.approx(0.3)
+    assert worst.time == pytest.approx(time[6])
+
+
+# data checks
+
+def test_fine_steps():
+    time = np.concatenate([np.arange(0, 10e-9, 0.5e-9), 10e-9 + np.arange(0, 801) * 5e-12,
+                           np.arange(14.5e-9, 20e-9, 0.5e-9)])
+    assert stress.check_fine_steps(time, [(10e-9, 14e-9)]) == pytest.approx(5e-12)
+    with pytest.raises(stress.StressError, match="time step"):
+        stress.check_fine_steps(time, [(9e-9, 13e-9)])
+    gapped = np.delete(time, 400)
+    with pytest.raises(stress.StressError, match="10.00 ps"):
+        stress.check_fine_steps(gapped, [(10e-9, 14e-9)])
+
+
+def test_schedule_places_steps_in_track():
+    schedule = stress.make_schedule()
+    for step in schedule.steps:
+        rise = schedule.rising[schedule.rising <= step].max()
+        assert step - rise == pytest.approx(stress.HIGH / 2)
+    windows = stress.static_windows(schedule)
+    assert all(not (start <= step <= end) for start, end in windows for step in schedule.steps)
+    times = [t for t, _ in schedule.source]
+    assert np.all(np.diff(times) > 0)
+    assert min(v for _, v in schedule.source) == pytest.approx(0.25)
+    assert max(v for _, v in schedule.source) == pytest.approx(1.25)
+
+
+def test_raw_round_trip(tmp_path):
+    time = np.linspace(0, 1e-6, 5)
+    table = np.column_stack([time, np.full(5, 1.8), np.linspace(0, 1, 5)])
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(vdd)", "v(xdut.xcore.xbp.top)"], table)
+    read_time, voltages = stress.read_raw(path)
+    assert np.array_equal(read_time, time)
+    assert set(voltages) == {"vdd", "xdut.xcore.xbp.top"}
+    assert voltages["xdut.xcore.xbp.top"][-1] == 1.0
+
+
+def test_raw_cut_short_fails(tmp_path):
+    table = np.column_stack([np.linspace(0, 1e-6, 5), np.zeros(5)])
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(vdd)"], table, cut=8)
+    with pytest.raises(stress.StressError, match="bytes of data"):
+        stress.read_raw(path)
+
+
+def test_raw_missing_fails(tmp_path):
+    with pytest.raises(stress.StressError, match="cannot read"):
+        stress.read_raw(tmp_path / "none.raw")
+
+
+# whole script with a stand-in simulator
+
+FAKE_NGSPICE = """#!{python}
+import sys
+from pathlib import Path
+mode = {mode!r}
+deck = Path(sys.argv[-1]).read_text()
+raw = next(line.split()[1] for line in deck.splitlines() if line.startswith("write "))
+if mode == "fail":
+    print("Error: no such subcircuit")
+    sys.exit(1)
+names = ["time", "v(vdd)"]
+header = ["Title: x", "Flags: real", "No. Variables: 2", "No. Points: 2", "Variables:"]
+header += ["\\t0\\ttime\\ttime", "\\t1\\tv(vdd)\\tvoltage"]
+import struct
+body = struct.pack("<4d", 0.0, 0.0, 1e-7, 1.0)
+Path(raw).write_bytes(("\\n".join(header) + "\\nBinary:\\n").encode() + body)
+"""
+
+
+def run_with_fake_ngspice(tmp_path, mode):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    fake = folder / "ngspice"
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, mode=mode))
+    fake.chmod(0o755)
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    cells = ["swath_clkgen", "swath_boot", "swath_switch", "swath_cmp_load"]
+    netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.spice").read_text()
+                                 for cell in cells))
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    environment.update(PATH=f"{folder}{os.pathsep}{environment.get('PATH', '')}",
+                       SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(run_folder), SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt")
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "stress.py")],
+                          capture_output=True, text=True, env=environment, cwd=ROOT)
+
+
+@pytest.mark.parametrize("mode, message", [("fail", "exited with 1"), ("short", "data end")])
+def test_script_fails_with_simulator(tmp_path, mode, message):
+    result = run_with_fake_ngspice(tmp_path, mode)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_script_needs_environment():
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "stress.py")],
+                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER" in result.stderr
