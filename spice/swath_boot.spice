@@ -19,17 +19,21 @@ XMon latch_mid track bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 
 * reset at the falling edge by opposite kicks from track_b and track
 * Both plates float at the falling edge, so the latch is tipped through capacitors, which put no boosted voltage across a gate. Equal and opposite kicks inject no net charge into the floating plates, which would otherwise lift the bottom plate and the gate while the switch opens.
-XCoff latch track_b sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCon fast track sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCoff latch track_b sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCon fast track sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * bottom plate to vss, so the gate charge dumped into it at turn-off lifts it less
 XCbg bottom vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
+* Gate to bottom plate, so that the falling latch cannot kick the gate below vss at track start. It holds k*VDD in track whatever the input, so it costs boost but no linearity.
+XCgb gate bottom sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+
 * gate driver
 * The rise is slowed by a long PMOS in series, gated from the bottom plate, so that its gate area does not load the latch. The fall to the bottom plate is direct.
 XMtop drive latch top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMres gate bottom drive top sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMgb gate latch bottom vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMres gate bottom drive top sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* small, because its channel charge kicks the gate below vss when it turns off at track start
+XMgb gate latch bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input to bottom plate in track
 * Weak, so that the gate charge dumped into the bottom plate at turn-off kicks the input little before the switch opens.
@@ -37,7 +41,8 @@ XMinp vin gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122
 
 * precharge in hold
 * The series device on hold_b keeps the top plate from being pulled up to vdd in the non-overlap, which would lift the floating bottom plate and the gate above the held sample.
-XMpre top gate precharge top sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* XMpre is gated from the fast latch node, not from the slow switch gate, so that it turns off as soon as the top plate starts to rise.
+XMpre top fast precharge top sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMpreh precharge hold_b vdd precharge sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMbot bottom hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 

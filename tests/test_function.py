@@ -1,5 +1,7 @@
 import re
+import shutil
 import struct
+import subprocess
 
 import numpy as np
 import pytest
@@ -75,18 +77,28 @@ def test_skip_drops_start_up(tmp_path):
     assert result["samples"] == COUNT - 5
 
 
-def test_ngspice_case(monkeypatch):
+@pytest.fixture(scope="module")
+def ngspice_case(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ngspice")
+    shutil.copy(CASES / "ideal_function.sp", folder)
+    run = subprocess.run(["ngspice", "-b", "ideal_function.sp"], cwd=folder,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder / "ideal_function.txt"
+
+
+def test_ngspice_case(monkeypatch, ngspice_case):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    result = measure(CASES / "ideal_function.txt")
+    result = measure(ngspice_case)
     assert result["err_mv"] == pytest.approx(0.8, abs=0.05)
     assert result["err_mean_mv"] == pytest.approx(0.8, abs=0.05)
     assert result["samples"] == 22
 
 
-def test_plot(tmp_path):
+def test_plot(tmp_path, ngspice_case):
     plot_held = script("plot_held")
     out = tmp_path / "doc" / "held.png"
-    plot_held.main(["--file", str(CASES / "ideal_function.txt"), "--out", str(out)])
+    plot_held.main(["--file", str(ngspice_case), "--out", str(out)])
     header = out.read_bytes()[:24]
     assert header.startswith(b"\x89PNG")
     assert struct.unpack(">II", header[16:24]) == (700, 400)

@@ -1,0 +1,73 @@
+# Design failures
+
+Failures met while bringing up the first circuit, each with its cause and fix. Figures are from
+schematic runs of `signoff sim` at the corner named.
+
+## Held error of 2.4 mV that was the simulator's
+
+The function bench first read 2.42 mV at tt, a held error proportional to the input. The same
+sampler read -0.4 mV of pedestal with a 10 ps step and +1.1 mV with the default step control.
+The cause was ngspice's default `reltol` of 1e-3, which lets the charge on the floating hold and
+bootstrap nodes drift at the clock edges. Every simulation now runs with `reltol=1e-4` (set in
+`signoff/swath.toml`), and the function error fell to 0.47 mV with the same circuit.
+
+## Boost of 1.0 V at 1.8 V from a latch fight
+
+The first bootstrap had one pair of cross-coupled inverters on the plates of Cb, with the switch
+gate as one of its nodes. The turn-on device had to overpower the latch PMOS until the slowly
+rising gate turned it off, and the current of that fight emptied Cb: k was 0.56. The latch is now
+a small fast pair (`latch`, `fast`), and the switch gate has its own driver, so the fight lasts
+about 100 ps.
+
+## Switch that stayed on until hold
+
+With an 8 fF kick from `track_b` the latch did not tip at the falling edge. The gate fell only
+when `hold` pulled the bottom plate to vss, 2 ns late, and the hold node lost 32 mV. The kick
+capacitors were enlarged and the latch trip point lowered.
+
+## Slow turn-off at ss_cold
+
+At 1.5 V and -40 C the latch regenerates on about 1.25 V between the plates. With standard-VT
+devices the kick tipped it but the fall took 3.4 ns, longer than the non-overlap. `XMfn` became a
+low-VT device, 1 um wide. Making the whole turn-off path low-VT drooped the boost to k = 0.57 at
+ff_hot through leakage, so only `XMfn` stayed low-VT.
+
+## Pedestal of 2.4 to 8.5 mV from the kick
+
+A single kick capacitor on the latch injects charge into the floating plates. The bottom plate
+rose by 0.3 V at the falling edge, the still conducting input device carried the bump to the
+input, and the gate, which follows the bottom plate, stayed 0.3 V above the input for a few
+hundred picoseconds. The pedestal varied by 2.4 to 8.5 mV differential. The fix has three parts:
+equal and opposite kicks from `track_b` on the latch and from `track` on the fast node, which
+inject no net charge, a 50 fF capacitor from the bottom plate to vss, and a weak input device
+(`XMinp`, 0.42/0.5 um). The pedestal variation fell to 0.02 to 0.14 mV at the three corners.
+
+## Boost that fell with the input
+
+The kick on the fast node takes charge from Cb at track start in proportion to vin + k·VDD - VDD,
+so the boost fell by 0.18 V over the input range with Cb = 112 fF. Cb was raised to 180 fF, which
+brought k back to 0.78 to 0.83 and the fall to 0.13 V.
+
+## Noise figure of 9.9 mV
+
+The first noise bench printed 9.9 mV. Three faults stacked up. At 125 C the top-plate cluster
+leaks about 0.4 nA, which moved it by 0.44 V through the 1 GOhm bias resistor, and that resistor
+was noisy. The operating point then found the latch in its other state, with the switch off and
+the hold node floating. Finally ngspice's own `onoise_total` read 9291 uV for a spectrum whose
+trapezoidal integral is 86 uV. The bench now biases both plates through noiseless 10 MOhm
+conductances, pins the latch to the bottom plate, and integrates the spectrum itself.
+
+## Device stress at the sampling edge
+
+The stress bench found the set device `XMon` with 2.62 V from gate to drain at ff_hot: after the
+latch flips it sits at the top plate while `track` is already low. A cascode with its gate on vdd
+(`XMoncas`) now holds the difference. The precharge PMOS, gated from the switch gate, then showed
+2.17 V at track start, because the top plate rises while the slow gate is still low. It is now
+gated from the fast latch node.
+
+## Input step inside the non-overlap
+
+A full-scale input step 1 ns after the clk falling edge moved the held value by 20 mV at tt
+(0.5 ns: 38 mV), because the gate still sits at the bottom plate, which holds the old input, until
+`hold` rises. From 2 ns on the error is 0.11 mV. The input must therefore be held for 10 ns after
+the clk falling edge, and the `hold_step` bench checks that at every corner.
