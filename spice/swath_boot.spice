@@ -36,8 +36,8 @@ XMres gate bottom drive top sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.122 as=0.1
 XMgb gate latch bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input to bottom plate in track
-* Weak, so that the gate charge dumped into the bottom plate at turn-off kicks the input little before the switch opens.
-XMinp vin gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Gated from the fast latch node, so that it opens at the start of the turn-off kick, before the switch gate falls. The charge the kick puts on the plates then cannot reach the input while the switch still conducts. Weak for the same reason.
+XMinp vin fast bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * precharge in hold
 * The series device on hold_b keeps the top plate from being pulled up to vdd in the non-overlap, which would lift the floating bottom plate and the gate above the held sample.

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work, and again later from the plan and the specification
+alone. This table keeps each finding, the case that fails, its severity, what was done and the
+bench or run that now covers it. Figures are from schematic runs; the bench and corner that made
+each one is named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 34 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - ff_hot, vin = 1.25 V: a boosted top plate (3.06 V) faces a gate already at vss in the
+       falling-edge non-overlap, so the top-plate PMOS holds up to 3 V.
+     - serious
+     - The latch on Cb pulls the gate to the bottom plate first (``XMgb``). Only after the
+       non-overlap does ``hold`` take the bottom plate, and with it the gate, to vss, and the top
+       plate to vdd. No device pulls a boosted node to vss directly.
+     - ``boot_block`` (``t_sample_ns``, ``fall_margin_ns`` > 0 at all corners), ``stress``
+   * - R2
+     - ff_hot: a gate-to-vss cascode holds about 2.6 V at the start of the gate fall.
+     - serious
+     - The gate has no path to vss other than through the bottom plate. The remaining cascodes
+       (``XMfcas``/``XMfoff`` on the fast node, ``XMoncas``/``XMon`` on the latch) have their
+       gates on vdd and their middle nodes below vdd minus VT.
+     - ``stress`` names the worst device and instant
+   * - R3
+     - ff_hot near Nyquist: gate-drain voltage of the switch is k·VDD plus the hold-node lag,
+       2.04 V with k = 0.9.
+     - serious
+     - k is set from the simulated step lag (case 3 below): 0.76 to 0.82 over the corners. The
+       gate rises through a long PMOS (``XMres``) with a time constant of 4.8 ns at tt and 3.3 ns
+       at ff_hot.
+     - ``boot_block`` (``vgd_step_v``, ``tau_rise_ns``), project row ``step_lag``, ``stress``
+   * - R4
+     - At 1.95 V every off device holds vdd statically and edges add 20 to 60 mV, against 1.98 V.
+     - serious
+     - The stress bench prints static and peak maxima apart, with time steps of 5 ps or less at
+       the edges. The remaining peaks above 1.98 V are edge overshoots of the clock generator
+       outputs and the devices they drive (see ``signoff/pending``).
+     - ``stress`` (``v_static_max``, ``v_peak_max``)
+   * - R5
+     - Every corner: the dnw body falls from vin to vss after sampling and couples through the
+       hold-side junction, 1.5 mV at W = 1.5 um.
+     - serious
+     - The dnw switch is 0.5 um wide. It still varies the pedestal by 3.7 mV at tt against
+       0.16 mV for the plain switch, so the plain switch is the default.
+     - ``make body-options`` (doc/body_options.md)
+   * - R6
+     - The dnw switch had no deep n-well terminal, so LVS could not match.
+     - serious
+     - ``swath_switch_dnw`` has the ports vin vh gate body vdd and the pw2dn diode, deep n-well on
+       vdd.
+     - ``spice/swath_switch_dnw.spice``, dnw runs of ``make body-options``
+   * - R7
+     - .noise in track has no valid operating point, because Cb leaves the top plate without a
+       DC path.
+     - minor
+     - Both plates are held at their transient track voltages through noiseless 10 MOhm
+       conductances, not 1 GOhm, because at 125 C the cluster leaks 0.4 nA. The latch is pinned
+       to the bottom plate, and the bench prints both voltages. The bench integrates the spectrum
+       itself, because ngspice's ``onoise_total`` was wrong by two orders of magnitude.
+     - ``noise``
+   * - R8
+     - The function row had no budget for 4.5 ns of aperture delay, 14 LSB at 968.75 kHz.
+     - minor
+     - The function sine is 20 kHz.
+     - ``function`` (function_tt, function)
+   * - R9
+     - Pedestal and noise budgets at nominal Ch and without the body-effect factor.
+     - minor
+     - The plain switch is W = 1.2 um. Pedestal is also run with passives against transistors
+       (case 1).
+     - ``pedestal``, ``make crossings`` (doc/crossings.md)
+   * - R10
+     - The dnw body can forward-bias the hold-side junction at track start.
+     - minor
+     - The stress bench prints ``jfwd_max`` for the dnw option. It reads 0.57 V at tt, over the
+       0.4 V bound, which is a second reason the plain switch is the default.
+     - ``stress --top swath_dnw``
+   * - C1
+     - Passives move with the transistors at the locked corners, which flatters k, stress and
+       pedestal.
+     - serious
+     - ss_cold with low capacitors and ff_hot with high capacitors are run outside CI.
+     - ``make crossings`` (doc/crossings.md)
+   * - C2
+     - A latch that is only tipped by clock edges can power up on with clk idle, and pull each
+       input towards vss through the bottom plate.
+     - serious
+     - Already handled. ``hold`` holds the fast node, and so the latch, off by level
+       (``XMfcas``/``XMfoff``) throughout hold, and ``XMbot`` holds the bottom plate. With the
+       supply ramped and clk held low both gates stay at vss and no input current flows.
+     - ``powerup``, project rows ``powerup_gate_off``, ``powerup_input_low``,
+       ``powerup_input_high``
+   * - C3
+     - A boost of 1.75 V plus the step lag of the switch exceeds 1.98 V at ff_hot.
+     - serious
+     - Fixed. k was set from the simulated ff_hot step lag. The gate-drain voltage under a
+       full-scale step in track is 1.64 V at ff_hot.
+     - ``boot_block`` (``vgd_step_v``), project row ``step_lag``
+   * - C4
+     - An input step inside the non-overlap turns the switch back on through the gate, which sits
+       at the old input.
+     - serious
+     - The case holds: a full-scale step 1 ns after clk falls moves the held value by 20 mV at tt
+       (0.5 ns: 38 mV). The input must be held for 10 ns after clk falls. The sequencer, once
+       built, raises its sample flag one system clock after clk falls.
+     - ``hold_step``, project row ``input_hold``
