@@ -42,8 +42,9 @@ XMinp vin fast bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 p
 * precharge in hold
 * The series device on hold_b keeps the top plate from being pulled up to vdd in the non-overlap, which would lift the floating bottom plate and the gate above the held sample.
 * XMpre is gated from the fast latch node, not from the slow switch gate, so that it turns off as soon as the top plate starts to rise.
-XMpre top fast precharge top sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMpreh precharge hold_b vdd precharge sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMpre top fast precharge top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* small, because its kick lifts the floating top plate above vdd when hold_b rises; Cb has 300 ns to charge
+XMpreh precharge hold_b vdd precharge sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMbot bottom hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * latch held off through hold, cascoded against the boosted fast node
