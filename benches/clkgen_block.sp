@@ -15,7 +15,6 @@ Cl_hold_b hold_b vss 30f
 
 .control
 set num_threads=1
-option noinit
 save clk track track_b hold hold_b vdd#branch
 tran 5p 1.2u 0 20p
 
@@ -25,36 +24,18 @@ let mid = 0.5 * vd
 let hi = 0.9 * vd
 
 * A failed meas keeps the old value, so every result starts at a sentinel and is checked below.
+set results = ( t_clk_rise t_clk_fall t_track_rise t_track_fall t_track_b_rise t_track_b_fall )
+set results = ( $results t_hold_rise t_hold_fall t_hold_b_rise t_hold_b_fall )
+set results = ( $results e_track_rise e_track_fall e_track_b_rise e_track_b_fall )
+set results = ( $results e_hold_rise e_hold_fall e_hold_b_rise e_hold_b_fall )
+set results = ( $results v_track_max v_track_min v_track_b_max v_track_b_min )
+set results = ( $results v_hold_max v_hold_min v_hold_b_max v_hold_b_min i_avg )
 let sentinel = -1e30
-let t_clk_fall = sentinel
-let t_clk_rise = sentinel
-let t_track_fall = sentinel
-let t_track_rise = sentinel
-let t_track_b_fall = sentinel
-let t_track_b_rise = sentinel
-let t_hold_fall = sentinel
-let t_hold_rise = sentinel
-let t_hold_b_fall = sentinel
-let t_hold_b_rise = sentinel
-let e_track_rise = sentinel
-let e_track_fall = sentinel
-let e_track_b_rise = sentinel
-let e_track_b_fall = sentinel
-let e_hold_rise = sentinel
-let e_hold_fall = sentinel
-let e_hold_b_rise = sentinel
-let e_hold_b_fall = sentinel
-let v_track_max = sentinel
-let v_track_min = sentinel
-let v_track_b_max = sentinel
-let v_track_b_min = sentinel
-let v_hold_max = sentinel
-let v_hold_min = sentinel
-let v_hold_b_max = sentinel
-let v_hold_b_min = sentinel
-let i_avg = sentinel
+foreach name $results
+  let $name = sentinel
+end
 
-* second period, after the power-up hold phase and one full cycle
+* 50% crossings in the second period, after the power-up hold phase and one full cycle
 meas tran t_clk_rise when v(clk)=$&mid rise=2 > /dev/null
 meas tran t_clk_fall when v(clk)=$&mid fall=2 > /dev/null
 meas tran t_track_rise when v(track)=$&mid rise=2 > /dev/null
@@ -89,22 +70,15 @@ meas tran v_hold_b_min min v(hold_b) from=50n > /dev/null
 * supply current over one whole period
 meas tran i_avg avg i(Vdd) from=550n to=1050n > /dev/null
 
-let failed = (t_clk_rise eq sentinel) + (t_clk_fall eq sentinel)
-let failed = failed + (t_track_rise eq sentinel) + (t_track_fall eq sentinel)
-let failed = failed + (t_track_b_rise eq sentinel) + (t_track_b_fall eq sentinel)
-let failed = failed + (t_hold_rise eq sentinel) + (t_hold_fall eq sentinel)
-let failed = failed + (t_hold_b_rise eq sentinel) + (t_hold_b_fall eq sentinel)
-let failed = failed + (e_track_rise eq sentinel) + (e_track_fall eq sentinel)
-let failed = failed + (e_track_b_rise eq sentinel) + (e_track_b_fall eq sentinel)
-let failed = failed + (e_hold_rise eq sentinel) + (e_hold_fall eq sentinel)
-let failed = failed + (e_hold_b_rise eq sentinel) + (e_hold_b_fall eq sentinel)
-let failed = failed + (v_track_max eq sentinel) + (v_track_min eq sentinel)
-let failed = failed + (v_track_b_max eq sentinel) + (v_track_b_min eq sentinel)
-let failed = failed + (v_hold_max eq sentinel) + (v_hold_min eq sentinel)
-let failed = failed + (v_hold_b_max eq sentinel) + (v_hold_b_min eq sentinel)
-let failed = failed + (i_avg eq sentinel)
+let failed = 0
+foreach name $results
+  if $name eq sentinel
+    echo "error: measurement $name did not run"
+    let failed = failed + 1
+  end
+end
 if failed gt 0
-  echo "error: $&failed measurements failed, no figures printed"
+  echo "error: no figures printed"
   quit 1
 end
 
@@ -113,7 +87,7 @@ let t_sample_ns = (t_track_fall - t_clk_fall) * 1e9
 let nov_fall_ns = (t_hold_rise - t_track_fall) * 1e9
 let nov_rise_ns = (t_track_rise - t_hold_fall) * 1e9
 
-* running worst with comparisons, the control language has no two-argument max
+* running worst by comparisons, because max() only reduces one vector
 let skew = abs(t_track_fall - t_track_b_rise)
 let next = abs(t_track_rise - t_track_b_fall)
 let skew = skew + (next - skew) * (next gt skew)

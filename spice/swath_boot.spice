@@ -45,7 +45,8 @@ XMinp vin fast bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 p
 XMpre top fast precharge top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * small, because its kick lifts the floating top plate above vdd when hold_b rises; Cb has 300 ns to charge
 XMpreh precharge hold_b vdd precharge sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMbot bottom hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* slow, because the plates fall with it and kick track and track_b through XCon and XCoff
+XMbot bottom hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * latch held off through hold, cascoded against the boosted fast node
 XMfcas fast vdd fast_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

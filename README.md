@@ -1,0 +1,84 @@
+# SWATH
+
+SWATH is a differential bootstrapped track-and-hold for the 10-bit telemetry SAR converter of a
+power-management chip on SKY130 (`sky130A`). It samples at 2 MS/s from one supply of 1.5 to
+1.95 V over -40 to 125 C, with a full scale of 2 Vpp differential around 0.75 V, and drives the
+comparator input pair of the converter. It uses only 1.8 V devices and cap_mim_m3_1. Each
+sampling switch is an NMOS whose gate is bootstrapped to vin + k·VDD in track, so its VGS does
+not move with the input. The gate is switched by a latch supplied from the two plates of the
+flying capacitor, which first pulls the gate to the bottom plate at the sampling edge and only
+then, with the bottom plate, to vss. No device ever holds a boosted node against a rail.
+
+```
+        clk ──► swath_clkgen ──► track, track_b, hold, hold_b ──────────────┐
+                                                                             │
+  vinp ─┬──────────────────────────► swath_switch (p) ──► vhp ──┬── Ch 1 pF ── vss
+        └─► swath_boot (p) ── gate_p ──┘                         └── swath_cmp_load.inp
+  vinn ─┬──────────────────────────► swath_switch (n) ──► vhn ──┬── Ch 1 pF ── vss
+        └─► swath_boot (n) ── gate_n ──┘                         └── swath_cmp_load.inn
+        └──────────────────── swath_core ───────────────────────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The main job simulates the whole sampler at the typical corner from a supply ramp, with a
+20 kHz full-scale sine, and plots the held samples against the source:
+
+    make
+
+The plot is written to `build/sampler/held_tt.png`. The tests, which are the unit tests of the
+measurement scripts followed by `signoff run` on every configuration in `signoff/`, run with:
+
+    make test
+
+`make test` needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages of
+`requirements.txt`, and `signoff`, the project's sign-off command. Only the last line of
+`signoff run`, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`, which CI prints. `.ci/run` installs what is missing and runs
+`make test` in a fresh virtual environment.
+
+Other targets are `make tables` (gm/ID, switch and inverter tables from ngspice sweeps),
+`make body-options` (doc/body_options.md) and `make crossings` (doc/crossings.md). They are
+design runs outside CI.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | sample clock, high = track, the falling edge is the sampling instant |
+| vinp, vinn | in | differential input, 0.25 to 1.25 V each, 1 kOhm source |
+| vhp, vhn | out | held voltages on the two 1 pF hold capacitors |
+| vdd, vss | supply | 1.5 to 1.95 V |
+
+## Timing
+
+`clk` is high for 200 ns (track) and low for 300 ns (hold) at 2 MS/s. The input must stay within
+its track value for 10 ns after the falling edge of `clk` (input hold time): a full-scale step
+1 ns after the edge moves the held value by 20 mV, because the switch gate still sits at the
+bottom plate, which holds the old input, until `hold` rises. The sequencer raises its sample flag
+one system clock (25 ns) after `clk` falls.
+
+## Design
+
+| Block | File | Contents |
+|---|---|---|
+| swath | spice/swath.spice | clock generator and core |
+| swath_clkgen | spice/swath_clkgen.spice | static-CMOS two-phase non-overlapping generator |
+| swath_core | spice/swath_core.spice | two bootstraps, two plain-body switches, two hold capacitors |
+| swath_boot | spice/swath_boot.spice | flying capacitor, plate-supplied latch, gate driver, precharge |
+| swath_switch | spice/swath_switch.spice | sampling NMOS, W = 1.2 um, body on vss |
+| swath_switch_dnw | spice/swath_switch_dnw.spice | sampling NMOS in deep n-well, W = 0.5 um, body on the bottom plate |
+| swath_cmp_load | spice/swath_cmp_load.spice | comparator input pair held in reset, a bench load |
+
+The body of the sampling switch is on vss by default. The variant with its body in an isolated
+p-well tied to the bootstrap bottom plate (`spice/swath_core_dnw.spice`, `spice/swath_dnw.spice`)
+keeps VT flat over the input, but its hold-side junction moves the pedestal by several
+millivolts and is forward-biased at track start, so it is kept as an option (doc/body_options.md).
+
+The benches are in `benches/`, the measurement scripts in `scripts/` and their tests in `tests/`.
+Design failures met on the way are in doc/failures.md, and the review of the plan, with the bench
+that covers each finding, in doc/design_review.rst.
