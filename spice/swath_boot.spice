@@ -2,8 +2,9 @@
 .subckt swath_boot vin gate bottom track track_b hold hold_b vdd vss
 
 * flying capacitor
-* Cb sets k = Cb/(Cb+Ctop). Sized for k*vdd + ff_hot step lag <= 1.90 V.
-XCb top bottom sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+* Cb sets k = Cb/(Cb+Ctop), 0.75 to 0.83 over the corners. It is as large as the ff_hot step lag
+* allows (k*vdd plus lag <= 1.90 V with high capacitors), for the most VGS at ss_cold.
+XCb top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * latch on the plates of Cb (latch high = switch off)
 XMlp latch fast top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -11,6 +12,7 @@ XMlp latch fast top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XMln latch fast bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMfp fast latch top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * low VT and strong, so that the latch trips low and the kick wins with 1.25 V between the plates at ss_cold
+* (VT 0.70 V against 0.82 V for nfet_01v8 at ss_cold, tables/gm_id.md)
 XMfn fast latch bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * set at track start, cascoded because the latch reaches the top plate while track is low

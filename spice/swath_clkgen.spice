@@ -19,6 +19,7 @@ XMhold_nor_p1 hold_stack clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.
 XMhold_nor_p2 hold_phase track_delay hold_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as track_nor_p2
 
 * track buffers
+* Tapered about 2.3 times a stage, from the minimum inverter of tables/inverter_delay.md.
 XMtrack_drive_n track_drive track_phase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtrack_drive_p track_drive track_phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the track to track_b skew
 XMtrack_drive_cap vdd track_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise of about 0.15 ns at ff, against the output's Miller kick
