@@ -34,23 +34,26 @@ each one is named beside it.
      - ff_hot near Nyquist: gate-drain voltage of the switch is k·VDD plus the hold-node lag,
        2.04 V with k = 0.9.
      - serious
-     - k is set from the simulated step lag (case 3 below): 0.76 to 0.82 over the corners. The
-       gate rises through a long PMOS (``XMres``) with a time constant of 4.8 ns at tt and 3.3 ns
-       at ff_hot.
+     - k is set from the simulated step lag (case 3 below): 0.78 to 0.88 over the corners. The
+       gate rises through a long PMOS (``XMres``) with a time constant of 4.7 ns at tt and
+       3.1 ns at ff_hot (11.6 ns at ss_cold, where only settling depends on it).
      - ``boot_block`` (``vgd_step_v``, ``tau_rise_ns``), project row ``step_lag``, ``stress``
    * - R4
      - At 1.95 V every off device holds vdd statically and edges add 20 to 60 mV, against 1.98 V.
      - serious
      - The stress bench prints static and peak maxima apart, with time steps of 5 ps or less at
-       the edges. The remaining peaks above 1.98 V are edge overshoots of the clock generator
-       outputs and the devices they drive (see ``signoff/pending``).
-     - ``stress`` (``v_static_max``, ``v_peak_max``)
+       the edges. It also runs at ff, 1.95 V, -40 C, a corner of the project's own. The
+       remaining peaks above 1.98 V (2.05 V at ff_hot, 2.09 V cold) are edge overshoots of the
+       clock generator outputs and of the precharge PMOS as hold starts, and are listed in
+       ``signoff/pending``.
+     - ``stress`` (``v_static_max``, ``v_peak_max``), project row ``stress_cold``
    * - R5
      - Every corner: the dnw body falls from vin to vss after sampling and couples through the
        hold-side junction, 1.5 mV at W = 1.5 um.
      - serious
-     - The dnw switch is 0.5 um wide. It still varies the pedestal by 3.7 mV at tt against
-       0.16 mV for the plain switch, so the plain switch is the default.
+     - The dnw switch is 0.5 um wide. It still varies the pedestal by 2.1 mV at tt against
+       0.37 mV for the plain switch, and its SFDR at tt is 63 dB against 73 dB, so the plain
+       switch is the default.
      - ``make body-options`` (doc/body_options.md)
    * - R6
      - The dnw switch had no deep n-well terminal, so LVS could not match.
@@ -81,15 +84,21 @@ each one is named beside it.
    * - R10
      - The dnw body can forward-bias the hold-side junction at track start.
      - minor
-     - The stress bench prints ``jfwd_max`` for the dnw option. It reads 0.57 V at tt, over the
-       0.4 V bound, which is a second reason the plain switch is the default.
+     - The stress bench prints ``jfwd_max`` for the dnw option. It reads 0.72 V at tt and
+       0.74 V at ss_cold, over the 0.4 V bound, which is a second reason the plain switch is the
+       default.
      - ``stress --top swath_dnw``
    * - C1
      - Passives move with the transistors at the locked corners, which flatters k, stress and
        pedestal.
      - serious
-     - ss_cold with low capacitors and ff_hot with high capacitors are run outside CI.
-     - ``make crossings`` (doc/crossings.md)
+     - The case holds. With low capacitors at ss_cold the SFDR was 60.6 dB, because the boost
+       fell to 1.16 V at the top of the range. Cb was raised from 180 fF to 288 fF (70.4 dB).
+       Both opposite pairings are corners of the project's own configuration, so every row
+       without named corners runs there, and stress and step lag have rows with high
+       capacitors. Stress with high capacitors is still missed (2.09 V) and is listed.
+     - corners ``ss_cold_caplow`` and ``ff_hot_caphigh`` in ``signoff/swath.toml``, rows
+       ``stress_caphigh`` and ``step_lag_caphigh``, ``make crossings`` (doc/crossings.md)
    * - C2
      - A latch that is only tipped by clock edges can power up on with clk idle, and pull each
        input towards vss through the bottom plate.
@@ -103,8 +112,8 @@ each one is named beside it.
      - A boost of 1.75 V plus the step lag of the switch exceeds 1.98 V at ff_hot.
      - serious
      - Fixed. k was set from the simulated ff_hot step lag. The gate-drain voltage under a
-       full-scale step in track is 1.64 V at ff_hot.
-     - ``boot_block`` (``vgd_step_v``), project row ``step_lag``
+       full-scale step in track is 1.60 V at ff_hot and 1.70 V at ff_hot with high capacitors.
+     - ``boot_block`` (``vgd_step_v``), project rows ``step_lag`` and ``step_lag_caphigh``
    * - C4
      - An input step inside the non-overlap turns the switch back on through the gate, which sits
        at the old input.

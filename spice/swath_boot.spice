@@ -33,7 +33,7 @@ XCgb gate bottom sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 * gate driver
 * The rise is slowed by a long PMOS in series, gated from the bottom plate, so that its gate area does not load the latch. The fall to the bottom plate is direct.
 XMtop drive latch top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMres gate bottom drive top sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMres gate bottom drive top sky130_fd_pr__pfet_01v8 w=0.42 l=2.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * small, because its channel charge kicks the gate below vss when it turns off at track start
 XMgb gate latch bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

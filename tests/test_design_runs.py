@@ -26,8 +26,12 @@ def test_plain_option_keeps_the_hierarchy(tmp_path):
 
 
 def test_crossings_add_corners(tmp_path):
+    base = (ROOT / "signoff/swath.toml").read_text()
     config = design_runs.write_config(tmp_path, "plain", crossings=True).read_text()
-    assert config.count("[[corner]]") == len(design_runs.CROSSINGS)
+    for name in design_runs.CROSSINGS:
+        assert config.count(f'name = "{name}"') == 1
+    assert config.count("[[corner]]") - base.count("[[corner]]") == sum(
+        f'name = "{name}"' not in base for name in design_runs.CROSSINGS)
     block = config.split('name = "ss_cold_caplow"')[1].split("[[corner]]")[0]
     assert 'process = "ss"' in block and 'cap = "low"' in block and 'res = "low"' in block
 

@@ -21,7 +21,39 @@ then, with the bottom plate, to vss. No device ever holds a boosted node against
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic netlists (no layout is drawn yet), from `signoff run
+signoff/swath.toml` as `make test` runs it, with the benches of `benches/`. The three corners on
+the right are the project's own: two with the passives moved against the transistors, and the
+one with the fastest edges. Units are those of the limit. Figures in bold miss their limit and
+stand in `signoff/pending`, with the parts not built yet: the behavioural model, the digital
+sequencer and its flow, the drawn core and the planted faults.
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold, caps low | ff_hot, caps high | ff, 1.95 V, -40 C |
+|---|---|---|---|---|---|---|---|
+| Held error from power-up (function) | <= 1.95 mV | 0.236 | 0.191 | 0.223 | 0.204 | 0.228 | 0.402 |
+| SFDR, 968.75 kHz, 64 samples | >= 66 dB | 72.7 | 68 | 79.4 | 70.4 | 84 | 76.5 |
+| Settling error, 2 V step, 200 ns | <= 1 mV | 0.00023 | 0.00017 | 0.0087 | 0.00019 | 0.0064 | 7.4e-05 |
+| Settling, 30 mismatch samples, share met | >= 0.933 |  | 1 (30 of 30) |  |  |  |  |
+| Pedestal variation | <= 1 mV | 0.366 | 0.33 | 0.334 | 0.356 | 0.145 | 0.7 |
+| Device voltage, peaks included | <= 1.98 V |  |  | **2.05** |  | **2.09** | **2.09** |
+| Gate-bulk voltage while off | <= 1.98 V |  |  | 1.95 |  |  |  |
+| Sampled noise at 125 C (.noise estimate) | <= 150 uV | 100 | 94.5 | 107 | 106 | 94.8 | 100 |
+| Supply power, 1.8 V, 27 C | <= 10 uW | 1.51 |  |  |  |  |  |
+| k·VDD plus step lag (own rows) | <= 1.90 V |  |  | 1.6 |  | 1.69 |  |
+| Step 10 ns after clk falls (own row) | <= 0.5 mV | 0.186 | 0.169 | 0.154 | 0.179 | 0.0657 | 0.352 |
+
+The `boot_block` bench (schematic, `signoff sim signoff/swath.toml boot_block`) gives the
+switch a VGS of 1.52 to 1.59 V at tt, 1.32 to 1.39 V at ss_cold and 1.52 to 1.59 V at ff_hot over
+the input range (k = 0.85, 0.88 and 0.78). The gate rises with a time constant of 4.7 ns at tt,
+3.1 ns at ff_hot and 11.6 ns at ss_cold, and falls to the bottom plate in 0.19 to 0.64 ns. The
+sampling instant is 0.51 to 1.64 ns after the clk falling edge.
+
+![Held samples against the source, schematic, tt](doc/held_tt.png)
+
+The plot above is `scripts/plot_held.py` on the `function` bench of that run (schematic, tt).
+The SFDR margin at ss_cold is small, and the figures move by several dB with small changes of the
+bootstrap; the remaining distortion is the track-mode delay through Ron(vin) of the plain
+switch (doc/failures.md).
 
 ## Running it
 
@@ -59,8 +91,8 @@ design runs outside CI.
 `clk` is high for 200 ns (track) and low for 300 ns (hold) at 2 MS/s. The input must stay within
 its track value for 10 ns after the falling edge of `clk` (input hold time): a full-scale step
 1 ns after the edge moves the held value by 20 mV, because the switch gate still sits at the
-bottom plate, which holds the old input, until `hold` rises. The sequencer raises its sample flag
-one system clock (25 ns) after `clk` falls.
+bottom plate, which holds the old input, until `hold` rises. The sequencer, which is not built
+yet, is to raise its sample flag one system clock (25 ns) after `clk` falls.
 
 ## Design
 
@@ -76,8 +108,9 @@ one system clock (25 ns) after `clk` falls.
 
 The body of the sampling switch is on vss by default. The variant with its body in an isolated
 p-well tied to the bootstrap bottom plate (`spice/swath_core_dnw.spice`, `spice/swath_dnw.spice`)
-keeps VT flat over the input, but its hold-side junction moves the pedestal by several
-millivolts and is forward-biased at track start, so it is kept as an option (doc/body_options.md).
+keeps VT flat over the input, but its hold-side junction varies the pedestal by 2.1 mV at tt
+and is forward-biased by 0.72 V at track start, and its SFDR at tt is 63 dB, so it is kept as an
+option (doc/body_options.md, schematic runs of `make body-options`).
 
 The benches are in `benches/`, the measurement scripts in `scripts/` and their tests in `tests/`.
 Design failures met on the way are in doc/failures.md, and the review of the plan, with the bench

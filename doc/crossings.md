@@ -7,22 +7,22 @@ temperature. A dash is a run that gave no figure; the reasons follow the table.
 
 | Corner | Bench | Figures |
 |---|---|---|
-| ss_cold_caplow | pedestal | var_mv 0.2836 |
-| ss_cold_caplow | settle | err_mv 0.000143 |
-| ss_cold_caplow | sfdr | sfdr_db 60.63 |
-| ss_cold_caplow | stress | v_max 1.732, vgb_off_max 1.579 |
-| ss_cold_caplow | boot_block | k 0.8016, tau_rise_ns 10.57, t_sample_ns 2.038, fall_margin_ns 0.476, vgd_step_v 1.32 |
-| ff_hot_caphigh | pedestal | var_mv 0.0461 |
-| ff_hot_caphigh | settle | err_mv 0.008506 |
-| ff_hot_caphigh | sfdr | sfdr_db 85.09 |
-| ff_hot_caphigh | stress | v_max 2.067, vgb_off_max 1.95 |
-| ff_hot_caphigh | boot_block | k 0.7588, tau_rise_ns 3.394, t_sample_ns 0.48, fall_margin_ns 1.071, vgd_step_v 1.586 |
-| ss_hot_low | boot_block | k 0.7748, tau_rise_ns 8.619, t_sample_ns 1.259, fall_margin_ns 1.295, vgd_step_v 1.278 |
+| ss_cold_caplow | pedestal | var_mv 0.3558 |
+| ss_cold_caplow | settle | err_mv 0.000194 |
+| ss_cold_caplow | sfdr | sfdr_db 70.44 |
+| ss_cold_caplow | stress | v_max 1.801, vgb_off_max 1.58 |
+| ss_cold_caplow | boot_block | k 0.8646, tau_rise_ns 10.31, t_sample_ns 2.27, fall_margin_ns 0.454, vgd_step_v 1.378 |
+| ff_hot_caphigh | pedestal | var_mv 0.1446 |
+| ff_hot_caphigh | settle | err_mv 0.006357 |
+| ff_hot_caphigh | sfdr | sfdr_db 84 |
+| ff_hot_caphigh | stress | v_max 2.086, vgb_off_max 1.95 |
+| ff_hot_caphigh | boot_block | k 0.832, tau_rise_ns 3.636, t_sample_ns 0.496, fall_margin_ns 1.06, vgd_step_v 1.695 |
+| ss_hot_low | boot_block | k 0.8448, tau_rise_ns 8.882, t_sample_ns 1.261, fall_margin_ns 1.406, vgd_step_v 1.347 |
 | ss_hot_low | clkgen_block | t_sample_ns 0.8789, nov_fall_ns 2.36, nov_rise_ns 3.149, overshoot_mv 21.83 |
-| ff_hot_low | boot_block | k 0.7424, tau_rise_ns 6.497, t_sample_ns 0.694, fall_margin_ns 1.135, vgd_step_v 1.227 |
+| ff_hot_low | boot_block | k 0.8214, tau_rise_ns 6.64, t_sample_ns 0.713, fall_margin_ns 1.148, vgd_step_v 1.31 |
 | ff_hot_low | clkgen_block | t_sample_ns 0.5798, nov_fall_ns 1.658, nov_rise_ns 2.119, overshoot_mv 20.08 |
-| ff_cold_high | boot_block | k 0.7702, tau_rise_ns 3.225, t_sample_ns 0.526, fall_margin_ns 0.511, vgd_step_v 1.604 |
+| ff_cold_high | boot_block | k 0.8406, tau_rise_ns 3.277, t_sample_ns 0.563, fall_margin_ns 0.485, vgd_step_v 1.708 |
 | ff_cold_high | clkgen_block | t_sample_ns 0.4518, nov_fall_ns 0.8325, nov_rise_ns 1.141, overshoot_mv 23.81 |
-| ff_cold_high | stress | v_max 2.064, vgb_off_max 1.95 |
-| tt_caphigh | boot_block | k 0.8023, tau_rise_ns 4.629, t_sample_ns 0.683, fall_margin_ns 0.816, vgd_step_v 1.548 |
-| tt_caplow | boot_block | k 0.734, tau_rise_ns 4.894, t_sample_ns 0.713, fall_margin_ns 0.75, vgd_step_v 1.43 |
+| ff_cold_high | stress | v_max 2.094, vgb_off_max 1.95 |
+| tt_caphigh | boot_block | k 0.864, tau_rise_ns 4.948, t_sample_ns 0.713, fall_margin_ns 0.799, vgd_step_v 1.627 |
+| tt_caplow | boot_block | k 0.8141, tau_rise_ns 4.773, t_sample_ns 0.764, fall_margin_ns 0.74, vgd_step_v 1.539 |

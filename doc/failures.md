@@ -71,3 +71,46 @@ A full-scale input step 1 ns after the clk falling edge moved the held value by 
 (0.5 ns: 38 mV), because the gate still sits at the bottom plate, which holds the old input, until
 `hold` rises. From 2 ns on the error is 0.11 mV. The input must therefore be held for 10 ns after
 the clk falling edge, and the `hold_step` bench checks that at every corner.
+
+## Pedestal that followed the clock generator
+
+With the first clock generator in the loop the pedestal variation rose from 0.1 mV to 1.5 mV at
+ss_cold, although the bootstrap was unchanged. The balanced kicks cancel only when `track` and
+`track_b` move together, and the input device, still on during the kick, carried what was left
+to the input while the switch conducted. `XMinp` is now gated from the fast latch node, which
+falls at the very start of the kick, so the input is cut off from the plates before the switch
+gate moves. With `XMinp` at 0.42/1 um the variation is below 0.2 mV at every corner.
+
+## Precharge PMOS against a falling hold_b
+
+At the start of hold the stress bench found 2.09 V from gate to drain on `XMpreh`: the top plate,
+still boosted in the non-overlap, reaches it through `XMpre`, while `hold_b` is already at vss.
+`hold_b` is now taken from `hold` through a slow pull-down, and `XMbot` pulls the bottom plate
+down more gently, which also lowers the kick that the falling plates put on `track` and
+`track_b`. The worst device fell to 2.04 V; the rest is still open.
+
+## SFDR of 60.6 dB with low capacitors at ss_cold
+
+The runs with passives against transistors (doc/crossings.md) gave 60.6 dB at ss, 1.5 V, -40 C
+with low capacitors, against 73 dB with high ones. With Cb = 180 fF the boost there was 1.16 V at
+the top of the range, where the body effect lifts VT of the plain switch near 1 V, so Ron and the
+track-mode delay moved strongly with the input. A smaller time step gave the same figure. Cb was
+raised to 288 fF, which gave 69 dB, and ss_cold with low capacitors became a corner of the
+project's own configuration.
+
+## Device stress, three attempts
+
+The stress row (1.98 V at ff_hot) is still missed. These are the attempts so far, each run with
+the `stress` bench at ff_hot on the schematic.
+
+| Attempt | Change | Worst device and figure after it |
+|---|---|---|
+| 1 | cascode `XMoncas` on the set device, `XMpre` gated from the fast node | `XMres` VDS 2.12 V at track start, from 2.62 V |
+| 2 | `XCgb` from gate to bottom plate, smaller `XMgb`, smaller kick capacitors | clock generator track output 2.08 V, `XMpreh` 2.09 V |
+| 3 | `hold_b` taken from `hold` with a slow fall, slow `XMbot` | clock generator track output, VDS 2.05 V |
+
+What is left are edge overshoots of 50 to 100 mV on the clock generator's track and track_b
+outputs. The kick capacitors of both bootstraps (four of 12.5 fF) swing by up to the boosted
+plate voltage and pull the lines past the rails. With high capacitors the input device `XMinp`
+adds 2.09 V on a full-scale down step in track, because the bottom plate lags the input through
+it. Making `XMinp` stronger removes that but doubles the pedestal variation.
