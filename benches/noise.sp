@@ -33,6 +33,7 @@ Glatchn botn xdut.xcore.xbn.latch botn xdut.xcore.xbn.latch 0
 
 .control
 * track voltages, with the bias conductances at zero
+save v(vhp) v(vhn) v(xdut.xcore.xbp.top) v(xdut.xcore.xbn.top) v(xdut.xcore.bottomp) v(xdut.xcore.bottomn) v(xdut.xcore.gatep)
 tran 0.5n 1.7u
 meas tran vtopp find v(xdut.xcore.xbp.top) at=1.6u
 meas tran vtopn find v(xdut.xcore.xbn.top) at=1.6u
@@ -40,7 +41,8 @@ meas tran vbotp find v(xdut.xcore.bottomp) at=1.6u
 meas tran vbotn find v(xdut.xcore.bottomn) at=1.6u
 echo "# plate bias in track: top $&vtopp V, bottom $&vbotp V (p), top $&vtopn V, bottom $&vbotn V (n)"
 
-* hold clk high and bias the clusters
+* hold clk high and bias the clusters; the noise analysis needs the default saves back
+delete all
 alter vclk01 dc = 1
 alter @vclk01[pulse] = [ 1 1 0 1n 1n 1 2 ]
 alter vbiasp dc = $&vtopp
