@@ -2,8 +2,8 @@
 .subckt swath_boot vin gate bottom track track_b hold hold_b vdd vss
 
 * flying capacitor
-* Cb sets k = Cb/(Cb+Ctop), 0.75 to 0.83 over the corners. It is as large as the ff_hot step lag
-* allows (k*vdd plus lag <= 1.90 V with high capacitors), for the most VGS at ss_cold.
+* Cb sets k = Cb/(Cb+Ctop), 0.78 to 0.88 over the corners. Raised for VGS at ss_cold with low
+* capacitors; k*vdd plus the ff_hot step lag is then 1.69 V with high capacitors, against 1.90 V.
 XCb top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * latch on the plates of Cb (latch high = switch off)

@@ -24,7 +24,8 @@ XMtrack_drive_n track_drive track_phase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l
 XMtrack_drive_p track_drive track_phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the track to track_b skew
 XMtrack_drive_cap vdd track_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise of about 0.15 ns at ff, against the output's Miller kick
 * The output NMOS is lvt because it then takes over earlier in the rise of track_drive, which
-* keeps the kick on a high track below 20 mV at ff, 1.95 V, -40 C.
+* keeps the kick on a high track below 20 mV at ff, 1.95 V, -40 C with the 30 fF bench loads.
+* The kick capacitors of the bootstraps still pull track past the rails in the whole sampler.
 XMtrack_out_n track track_drive vss vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ 30 fF fall of 0.15 to 0.3 ns
 XMtrack_out_p track track_drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ 30 fF rise below 0.45 ns at ss_cold
 XMtrack_b_out_n track_b track_phase vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ driven by the slow NOR rise
@@ -37,7 +38,8 @@ XMhold_drive_cap vdd hold_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.5
 XMhold_out_n hold hold_drive vss vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMhold_out_p hold hold_drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 * hold_b is taken from hold, and falls slowly, so that the bootstrap's precharge PMOS turns on
-* only after hold has pulled the bottom plate, and with it the boosted top plate, down.
+* later than hold starts to pull the bottom plate, and with it the boosted top plate, down. At
+* ff, 1.95 V, -40 C this is not yet late enough (stress bench).
 XMhold_b_out_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMhold_b_out_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
