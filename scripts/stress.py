@@ -51,10 +51,7 @@ OFF_DRIVE = 0.3
 # phase at the final supply has charged every bootstrap capacitor.
 STATIC_START = RAMP + PERIOD
 
-MOS_MODEL = re.compile(r"sky130_fd_pr__(?:special_)?([np])fet_\w+")
 WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn"
-PASSIVE_MODEL = re.compile(
-    r"sky130_fd_pr__(?:cap_mim_m3_[12]|cap_vpp\w*|res_\w+|diode_\w+|model__parasitic__diode_\w+)")
 GROUND = {"0", "gnd"}
 
 
@@ -95,135 +92,66 @@ class Worst:
                 f"at t = {self.time * 1e6:.6f} us")
 
 
-# netlist text
+# expanded listing
 
-def logical_lines(text, origin):
-    """Lower-case element lines with continuations joined and comments removed."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = re.sub(r"(^|\s)[;$].*", "", raw).strip()
-        if raw.lstrip().startswith("*"):
+# Every card of the expanded listing follows its deck line number and a colon.
+CARD = re.compile(r"\s*\d+\s*:\s*(\S.*)")
+MODEL_BIN = re.compile(r"\.\d+$")
+KIT_DEVICE = re.compile(r"\.[md]sky130_fd_pr__\w+$")
+
+
+def device_name(card_name):
+    """Instance path of a device, without the element letter and the kit cell's own device."""
+    return KIT_DEVICE.sub("", re.sub(r"^[a-z]\.", "", card_name))
+
+
+def read_listing(text, origin="listing"):
+    """MOS devices and p-well diodes of a `listing e` file, every node resolved."""
+    cards = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("*"):
             continue
-        if line.startswith("+"):
-            if not lines:
-                raise StressError(f"{origin}:{number}: continuation with nothing before it")
-            where, previous = lines[-1]
-            lines[-1] = (where, previous + " " + line[1:].strip())
+        match = CARD.fullmatch(line)
+        if not match:
+            raise StressError(f"{origin}:{number}: not a card of an expanded listing: "
+                              f"'{line.strip()[:60]}'")
+        cards.append((f"{origin}:{number}", match.group(1).lower().split()))
+
+    models = {}
+    for where, tokens in cards:
+        if tokens[0] == ".model":
+            if len(tokens) < 3:
+                raise StressError(f"{where}: .model card without a type")
+            models[tokens[1]] = tokens[2]
+            models.setdefault(MODEL_BIN.sub("", tokens[1]), tokens[2])
+
+    devices, diodes, seen = [], [], {}
+    for where, tokens in cards:
+        name = tokens[0]
+        if name.startswith("x"):
+            raise StressError(f"{where}: subcircuit call {name} in an expanded listing")
+        if name[0] not in "md":
             continue
-        if line:
-            lines.append((f"{origin}:{number}", line.lower()))
-    return lines
+        count = 4 if name[0] == "m" else 2
+        if len(tokens) < count + 2 or any("=" in token for token in tokens[1:count + 2]):
+            raise StressError(f"{where}: {name} lacks its {count} nodes and model")
+        path = device_name(name)
+        if path in seen:
+            raise StressError(f"{where}: {path} listed twice, first at {seen[path]}")
+        seen[path] = where
+        nodes, model = tokens[1:count + 1], tokens[count + 1]
 
+        if name[0] == "m":
+            kind = models.get(model)
+            if kind not in ("nmos", "pmos"):
+                raise StressError(f"{where}: {name} uses model {model}, which the listing "
+                                  f"does not define as nmos or pmos")
+            devices.append(Mos(path, kind[0], *nodes))
+        elif name.endswith("d" + WELL_DIODE):
+            diodes.append(Diode(path, *nodes))
 
-def split_instance(line, where):
-    """Name, nodes and model of an X or M line, its parameters dropped."""
-    line = re.sub(r"\s*=\s*", "=", line)
-    line = re.sub(r"\{[^}]*\}", lambda match: match.group(0).replace(" ", ""), line)
-    tokens = line.split()
-    first_parameter = next((i for i, token in enumerate(tokens) if "=" in token), len(tokens))
-    if any("=" not in token for token in tokens[first_parameter:]):
-        raise StressError(f"{where}: cannot read instance line '{line}'")
-    head = tokens[:first_parameter]
-    if len(head) < 3:
-        raise StressError(f"{where}: instance line without nodes or model '{line}'")
-    return head[0], head[1:-1], head[-1]
-
-
-@dataclass
-class Subcircuit:
-    name: str
-    ports: list
-    elements: list
-    where: str
-
-
-def read_library(sources):
-    """Subcircuits and top-level elements of (origin, text) pairs."""
-    subcircuits, top = {}, []
-    current = None
-    for origin, text in sources:
-        control = False
-        for where, line in logical_lines(text, origin):
-            tokens = line.split()
-            keyword = tokens[0]
-            if keyword in (".control", ".endc"):
-                control = keyword == ".control"
-            elif control:
-                continue
-            elif keyword == ".subckt":
-                if current is not None:
-                    raise StressError(f"{where}: .subckt inside {current.name}")
-                if len(tokens) < 2:
-                    raise StressError(f"{where}: .subckt without a name")
-                ports = [token for token in tokens[2:] if "=" not in token]
-                current = Subcircuit(tokens[1], ports, [], where)
-                if current.name in subcircuits:
-                    raise StressError(f"{where}: subcircuit {current.name} defined twice, "
-                                      f"first at {subcircuits[current.name].where}")
-            elif keyword == ".ends":
-                if current is None:
-                    raise StressError(f"{where}: .ends without .subckt")
-                subcircuits[current.name] = current
-                current = None
-            elif keyword.startswith("."):
-                continue
-            elif current is None:
-                top.append((where, line))
-            else:
-                current.elements.append((where, line))
-        if current is not None:
-            raise StressError(f"{origin}: subcircuit {current.name} has no .ends")
-    return subcircuits, top
-
-
-def flatten(sources, max_depth=20):
-    """Every MOS device and p-well diode below the top-level elements, with node paths."""
-    subcircuits, top = read_library(sources)
-    devices, diodes = [], []
-
-    def node_path(node, prefix, ports):
-        if node in GROUND:
-            return "0"
-        if node in ports:
-            return ports[node]
-        return prefix + node
-
-    def expand(elements, prefix, ports, depth):
-        if depth > max_depth:
-            raise StressError(f"hierarchy deeper than {max_depth} levels at {prefix}")
-        for where, line in elements:
-            letter = line[0]
-            if letter not in "xm":
-                continue
-            name, nodes, model = split_instance(line, where)
-            path = [node_path(node, prefix, ports) for node in nodes]
-            full_name = prefix + name
-            mos = MOS_MODEL.fullmatch(model)
-
-            if mos or letter == "m":
-                if not mos:
-                    raise StressError(f"{where}: MOS model {model} is not a kit transistor")
-                if len(nodes) != 4:
-                    raise StressError(f"{where}: MOS {name} has {len(nodes)} nodes, not 4")
-                devices.append(Mos(full_name, mos.group(1), *path))
-            elif model in subcircuits:
-                child = subcircuits[model]
-                if len(nodes) != len(child.ports):
-                    raise StressError(f"{where}: {name} has {len(nodes)} nodes, "
-                                      f"{model} has {len(child.ports)} ports")
-                expand(child.elements, full_name + ".", dict(zip(child.ports, path)), depth + 1)
-            elif model == WELL_DIODE:
-                if len(nodes) != 2:
-                    raise StressError(f"{where}: diode {name} has {len(nodes)} nodes, not 2")
-                diodes.append(Diode(full_name, *path))
-            elif PASSIVE_MODEL.fullmatch(model):
-                continue
-            else:
-                raise StressError(f"{where}: {name} instantiates unknown subcircuit {model}")
-
-    expand(top, "", {}, 0)
     if not devices:
-        raise StressError("no MOS device found below the top level")
+        raise StressError(f"{origin}: no MOS device in the listing")
     return devices, diodes
 
 
@@ -322,14 +250,11 @@ def saved_nodes(devices, diodes):
     nodes = {node for device in devices for node in device.nodes}
     nodes |= {node for diode in diodes for node in (diode.anode, diode.cathode)}
     nodes |= {"clk", "vdd", "vinp", "vinn", "vhp", "vhn"}
-    nodes.discard("0")
-    return sorted(nodes)
+    return sorted(nodes - GROUND)
 
 
-def deck_text(raw_path, includes, vdd, schedule, nodes, title):
+def deck_text(includes, vdd, schedule, title, control):
     negative = [(t, 2 * COMMON_MODE - v) for t, v in schedule.source]
-    save_lines = [" ".join(f"v({node})" for node in nodes[i:i + 6])
-                  for i in range(0, len(nodes), 6)]
     text = [
         f"* {title}",
         *[f".include {include}" for include in includes],
@@ -356,16 +281,28 @@ def deck_text(raw_path, includes, vdd, schedule, nodes, title):
         "",
         ".control",
         "set num_threads=1",
-        "set filetype=binary",
-        *[f"save {line}" for line in save_lines],
-        f"tran 0.1n {schedule.stop * 1e9:.3f}n 0 {TMAX * 1e9:g}n",
-        f"write {raw_path}",
+        *control,
         "quit",
         ".endc",
         ".end",
         "",
     ]
     return "\n".join(text)
+
+
+def listing_control(listing_name):
+    # Redirected, the listing keeps every card whole up to 4 kB; on the terminal ngspice
+    # cuts the long model cards mid-line with a warning.
+    return [f"listing e > {listing_name}"]
+
+
+def transient_control(raw_name, schedule, nodes):
+    save_lines = [" ".join(f"v({node})" for node in nodes[i:i + 6])
+                  for i in range(0, len(nodes), 6)]
+    return ["set filetype=binary",
+            *[f"save {line}" for line in save_lines],
+            f"tran 0.1n {schedule.stop * 1e9:.3f}n 0 {TMAX * 1e9:g}n",
+            f"write {raw_name}"]
 
 
 # raw data
@@ -445,7 +382,7 @@ def check_fine_steps(time, windows, step=FINE_STEP):
 # reduction
 
 def node_wave(voltages, node, length):
-    if node == "0":
+    if node in GROUND:
         return np.zeros(length)
     try:
         return voltages[node]
@@ -554,13 +491,12 @@ def run_ngspice(deck, log):
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle,
                                 stderr=subprocess.STDOUT, cwd=deck.parent)
-    text = read_text(log)
-    if result.returncode != 0:
-        raise StressError(f"ngspice exited with {result.returncode}, see {log}")
-    for line in text.splitlines():
+    for line in read_text(log).splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "simulation(s) aborted" in lowered:
             raise StressError(f"ngspice: {line.strip()} (see {log})")
+    if result.returncode != 0:
+        raise StressError(f"ngspice exited with {result.returncode}, see {log}")
 
 
 def main(argv):
@@ -580,25 +516,30 @@ def main(argv):
         raise StressError("SIGNOFF_VDD is not a number")
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
-    # devices from the netlist text
+    # devices from ngspice's own expansion of the deck
     library = [Path(netlist)] + [ROOT / name for name in HIERARCHY[args.top]]
     library += [Path(name).resolve() for name in args.include]
-    schedule = make_schedule()
-    deck_path = folder / f"stress_{args.top}.sp"
-    raw_path = folder / f"stress_{args.top}.raw"
-    log_path = folder / f"stress_{args.top}.log"
-    title = f"SWATH device stress, {args.top}, {corner or 'no corner'}"
     includes = [header] + [str(path) for path in library]
-    sources = [(str(path), read_text(path)) for path in library]
-    sources.append((str(deck_path), deck_text(raw_path, includes, vdd, schedule, [], title)))
-    devices, diodes = flatten(sources)
+    schedule = make_schedule()
+    title = f"SWATH device stress, {args.top}, {corner or 'no corner'}"
+    stem = f"stress_{args.top}"
+    listing_deck = folder / f"{stem}_listing.sp"
+    listing_path = folder / f"{stem}.listing"
+    for stale in (listing_path, folder / f"{stem}.raw"):
+        if stale.exists():
+            stale.unlink()
+    listing_deck.write_text(deck_text(includes, vdd, schedule, title,
+                                      listing_control(listing_path.name)))
+    run_ngspice(listing_deck, folder / f"{stem}_listing.log")
+    devices, diodes = read_listing(read_text(listing_path), str(listing_path))
     nodes = saved_nodes(devices, diodes)
 
-    # simulation
-    deck_path.write_text(deck_text(raw_path, includes, vdd, schedule, nodes, title))
-    if raw_path.exists():
-        raw_path.unlink()
-    run_ngspice(deck_path, log_path)
+    # transient
+    deck_path = folder / f"{stem}.sp"
+    raw_path = folder / f"{stem}.raw"
+    deck_path.write_text(deck_text(includes, vdd, schedule, title,
+                                   transient_control(raw_path.name, schedule, nodes)))
+    run_ngspice(deck_path, folder / f"{stem}.log")
     time, voltages = read_raw(raw_path)
     if time[-1] < schedule.stop * (1 - 1e-6):
         raise StressError(f"data end at {time[-1] * 1e6:.4f} us, before "

@@ -1,4 +1,4 @@
-"""Tests of the device-stress bench's flattener, reducer and failure paths."""
+"""Tests of the device-stress bench's listing reader, reducer and failure paths."""
 
 import importlib.util
 import os
@@ -19,9 +19,34 @@ _spec.loader.exec_module(stress)
 Mos = stress.Mos
 
 
-def case(name):
-    path = CASES / name
-    return [(str(path), path.read_text())]
+def listing_of(tmp_path, netlist, name="case"):
+    """Devices of netlist as ngspice expands it, with the kit cells stood in for."""
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / "netlist.spice").write_text(netlist)
+    deck = folder / "listing.sp"
+    deck.write_text("\n".join([
+        "* stress listing case",
+        f".include {CASES / 'stress_kit.spice'}",
+        ".include netlist.spice",
+        ".control",
+        *stress.listing_control("case.listing"),
+        "quit",
+        ".endc",
+        ".end", ""]))
+    stress.run_ngspice(deck, folder / "listing.log")
+    listing = folder / "case.listing"
+    return stress.read_listing(listing.read_text(), str(listing))
+
+
+def hierarchy(swapped=False):
+    text = (CASES / "stress_hierarchy.spice").read_text()
+    if swapped:
+        left = "Xleft a inner vdd vdd vss stress_leaf\n"
+        right = "Xright inner b a vdd vss stress_leaf\n"
+        text = text.replace(left + right, right + left)
+        assert text.index("Xright") < text.index("Xleft")
+    return text
 
 
 def waves(count=201, step=1e-9, **nodes):
@@ -53,10 +78,10 @@ def write_raw(path, names, table, points=None, cut=0):
     Path(path).write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body[:len(body) - cut])
 
 
-# flattener
+# listing reader
 
-def test_flatten_two_levels():
-    devices, diodes = stress.flatten(case("stress_hierarchy.spice"))
+def test_listing_of_two_levels(tmp_path):
+    devices, diodes = listing_of(tmp_path, hierarchy())
     found = {device.name: device for device in devices}
     assert len(devices) == 6
     assert found["xtop.xleft.xm1"] == Mos("xtop.xleft.xm1", "n", "xtop.inner", "p", "0", "0")
@@ -71,26 +96,73 @@ def test_flatten_two_levels():
     assert diodes == [stress.Diode("xtop.xd1", "xtop.inner", "supply")]
 
 
-def test_flatten_rejects_mos_without_bulk():
-    with pytest.raises(stress.StressError, match="3 nodes, not 4"):
-        stress.flatten(case("stress_garbled.spice"))
+@pytest.mark.parametrize("swapped", [False, True])
+def test_worst_listed_device_in_either_order(tmp_path, swapped):
+    devices, _ = listing_of(tmp_path, hierarchy(swapped))
+    names = [device.name for device in devices]
+    assert (names.index("xtop.xright.xm1") < names.index("xtop.xleft.xm1")) == swapped
+
+    # xright.xm3 sees 2.1 V from drain to source at t[60], xleft.xm3 2.0 V at t[30], every
+    # other device 0.05 V or less
+    count = 101
+    time, voltages = waves(count, p=0.0, n=0.05, supply=0.0,
+                           **{"xtop.inner": 0.0, "xtop.xleft.mid": spike(count, 0.0, 30, -2.0),
+                              "xtop.xright.mid": spike(count, 0.0, 60, -2.05)})
+    result = stress.reduce_stress(devices, time, voltages, everywhere(time))
+    assert result["peak"].device == "xtop.xright.xm3"
+    assert result["peak"].quantity == "vds"
+    assert result["peak"].value == pytest.approx(2.1)
+    assert result["peak"].time == pytest.approx(time[60])
+    assert result["ranked"][1].device == "xtop.xleft.xm3"
+    assert result["ranked"][1].value == pytest.approx(2.0)
+    assert result["ranked"][1].time == pytest.approx(time[30])
 
 
-@pytest.mark.parametrize("line, message", [
-    ("Xbad a b vdd stress_leaf", "ports"),
-    ("Xbad a b c d nowhere", "unknown subcircuit"),
-    ("Xbad a b c d sky130_fd_pr__nfet_01v8 w=1 0.15", "cannot read"),
-    ("Mbad a b c d nmos_level1 w=1", "not a kit transistor"),
+def test_failed_ngspice_run_fails(tmp_path):
+    with pytest.raises(stress.StressError, match="unknown subckt"):
+        listing_of(tmp_path, (CASES / "stress_garbled.spice").read_text())
+
+
+GOOD_LISTING = """\t* stress listing
+
+    13 : m.xdut.xm1.msky130_fd_pr__nfet_01v8 a b 0 0 xdut.xm1:nshort_model w=    1.0e+00
+    14 : .model xdut.xm1:nshort_model.1 nmos level=54
+    35 : m.xdut.xm2.msky130_fd_pr__pfet_01v8 a b vdd xdut.well xdut.xm2:pshort_model l= 1.5e-01
+    36 : .model xdut.xm2:pshort_model.7 pmos level=54
+    42 : c.xdut.xc1.c1 a 0   8.0e-15
+    48 : d.xdut.xd1.dsky130_fd_pr__model__parasitic__diode_pw2dn xdut.body vdd xdut.xd1:diodeint
+    49 : .model xdut.xd1:diodeint d
+   104 : .end
+"""
+
+
+def test_listing_with_model_bins():
+    devices, diodes = stress.read_listing(GOOD_LISTING)
+    assert devices == [Mos("xdut.xm1", "n", "a", "b", "0", "0"),
+                       Mos("xdut.xm2", "p", "a", "b", "vdd", "xdut.well")]
+    assert diodes == [stress.Diode("xdut.xd1", "xdut.body", "vdd")]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("a b 0 0 xdut.xm1:nshort_model w=", "a b 0 w=", "lacks its 4 nodes"),
+    ("a b vdd xdut.well xdut.xm2:pshort_model", "a b vdd xdut.well", "lacks its 4 nodes"),
+    ("    36 : .model xdut.xm2:pshort_model.7 pmos", "    36 : .model xdut.xm2:pother.7 pmos",
+     "does not define"),
+    ("    14 : .model xdut.xm1:nshort_model.1 nmos", "    14 : .model xdut.xm1:nshort_model.1 d",
+     "does not define"),
+    ("    42 : c.xdut", "    42 c.xdut", "not a card"),
+    ("    42 : c.xdut.xc1.c1", "    42 : xdut.xc1", "subcircuit call"),
+    ("    35 : m.xdut.xm2", "    35 : m.xdut.xm1", "listed twice"),
 ])
-def test_flatten_rejects_bad_instances(line, message):
-    sources = case("stress_hierarchy.spice") + [("extra", line)]
+def test_garbled_listing_fails(old, new, message):
+    assert old in GOOD_LISTING
     with pytest.raises(stress.StressError, match=message):
-        stress.flatten(sources)
+        stress.read_listing(GOOD_LISTING.replace(old, new))
 
 
-def test_flatten_needs_devices():
+def test_listing_needs_devices():
     with pytest.raises(stress.StressError, match="no MOS"):
-        stress.flatten([("empty", "* nothing\nR1 a 0 1k\n")])
+        stress.read_listing("\t* nothing\n\n     3 : r1 a 0 1k\n")
 
 
 # reducer
@@ -245,37 +317,49 @@ def test_raw_missing_fails(tmp_path):
 # whole script with a stand-in simulator
 
 FAKE_NGSPICE = """#!{python}
+import struct
 import sys
 from pathlib import Path
+
 mode = {mode!r}
-deck = Path(sys.argv[-1]).read_text()
-raw = next(line.split()[1] for line in deck.splitlines() if line.startswith("write "))
-if mode == "fail":
-    print("Error: no such subcircuit")
-    sys.exit(1)
+listing = {listing!r}
+deck = Path(sys.argv[-1])
+lines = deck.read_text().splitlines()
+written = [line.split()[-1] for line in lines if line.startswith(("write ", "listing e >"))]
+target = deck.parent / written[0]
+
+if "listing e >" in deck.read_text():
+    if mode == "fail_listing":
+        print("Error: unknown subckt: xdut clk vinp vinn vhp vhn vdd vss swath")
+        sys.exit(1)
+    target.write_text(listing)
+    sys.exit(0)
+
+if mode == "fail_tran":
+    print("Error: no such vector")
+    sys.exit(0)
+stop = next(float(line.split()[2][:-1]) * 1e-9 for line in lines if line.startswith("tran "))
+end = stop / 2 if mode == "short" else stop
 names = ["time", "v(vdd)"]
 header = ["Title: x", "Flags: real", "No. Variables: 2", "No. Points: 2", "Variables:"]
 header += ["\\t0\\ttime\\ttime", "\\t1\\tv(vdd)\\tvoltage"]
-import struct
-body = struct.pack("<4d", 0.0, 0.0, 1e-7, 1.0)
-Path(raw).write_bytes(("\\n".join(header) + "\\nBinary:\\n").encode() + body)
+body = struct.pack("<4d", 0.0, 0.0, end, 1.0)
+target.write_bytes(("\\n".join(header) + "\\nBinary:\\n").encode() + body)
 """
 
 
-def run_with_fake_ngspice(tmp_path, mode):
+def run_with_fake_ngspice(tmp_path, mode, listing=GOOD_LISTING):
     folder = tmp_path / "bin"
     folder.mkdir()
     fake = folder / "ngspice"
-    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, mode=mode))
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, mode=mode, listing=listing))
     fake.chmod(0o755)
     run_folder = tmp_path / "run"
     run_folder.mkdir()
     header = tmp_path / "header.spice"
     header.write_text("* models\n.param vdd=1.8\n")
     netlist = tmp_path / "cells.spice"
-    cells = ["swath_clkgen", "swath_boot", "swath_switch", "swath_cmp_load"]
-    netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.spice").read_text()
-                                 for cell in cells))
+    netlist.write_text("* cells\n")
     environment = {key: value for key, value in os.environ.items()
                    if not key.startswith("SIGNOFF_")}
     environment.update(PATH=f"{folder}{os.pathsep}{environment.get('PATH', '')}",
@@ -285,11 +369,24 @@ def run_with_fake_ngspice(tmp_path, mode):
                           capture_output=True, text=True, env=environment, cwd=ROOT)
 
 
-@pytest.mark.parametrize("mode, message", [("fail", "exited with 1"), ("short", "data end")])
+@pytest.mark.parametrize("mode, message", [
+    ("fail_listing", "unknown subckt"),
+    ("fail_tran", "no such vector"),
+    ("short", "data end"),
+    ("missing", "nodes missing from the data, first a"),
+])
 def test_script_fails_with_simulator(tmp_path, mode, message):
     result = run_with_fake_ngspice(tmp_path, mode)
     assert result.returncode != 0
     assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_script_fails_on_garbled_listing(tmp_path):
+    garbled = GOOD_LISTING.replace("a b 0 0 xdut.xm1:nshort_model", "a b 0")
+    result = run_with_fake_ngspice(tmp_path, "missing", garbled)
+    assert result.returncode != 0
+    assert "lacks its 4 nodes" in result.stderr
     assert " = " not in result.stdout
 
 

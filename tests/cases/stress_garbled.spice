@@ -1,4 +1,4 @@
-* Stress flattener input with a MOS line that lacks its bulk
+* Stress case with a MOS line that lacks its bulk, which ngspice must reject
 .subckt stress_leaf in out bias vdd vss
 XM1 out in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XM2 out in vdd vdd sky130_fd_pr__pfet_01v8 w=2
