@@ -54,6 +54,9 @@ STATIC_START = RAMP + PERIOD
 WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 GROUND = {"0", "gnd"}
 
+# Bodies on these nodes sit on their rail; every other body is a well of its own.
+RAILS = {"n": GROUND | {"vss"}, "p": {"vdd"}}
+
 
 class StressError(Exception):
     pass
@@ -404,13 +407,13 @@ def channel_off(kind, vgs, vgd):
     raise StressError(f"unknown MOS type {kind}")
 
 
-def largest(device, waves, time, mask=None):
-    """Worst of the absolute waves, optionally over mask only; None if mask is empty."""
+def largest(device, waves, time, mask=None, signed=False):
+    """Worst of the absolute (or signed) waves, optionally over mask only; None if mask is empty."""
     if mask is not None and not mask.any():
         return None
     best = None
     for quantity, wave in waves.items():
-        magnitude = np.abs(wave)
+        magnitude = wave if signed else np.abs(wave)
         if mask is not None:
             magnitude = np.where(mask, magnitude, -np.inf)
         index = int(np.argmax(magnitude))
@@ -449,26 +452,53 @@ def reduce_stress(devices, time, voltages, static_mask):
     return {"peak": pick(peaks), "static": static, "gate_bulk_off": off, "ranked": ranked}
 
 
-def junction_forward(devices, diodes, time, voltages):
-    """Largest forward bias of the isolated p-wells: source, drain and well junctions."""
-    length = len(time)
-    wells = {diode.anode for diode in diodes}
-    candidates = []
-    for diode in diodes:
-        forward = (node_wave(voltages, diode.anode, length)
-                   - node_wave(voltages, diode.cathode, length))
-        index = int(np.argmax(forward))
-        candidates.append(Worst(float(forward[index]), diode.name, "pw-dnw", float(time[index])))
+def wells(devices, diodes):
+    """Bodies off their rail, each with its devices and p-well diodes."""
+    found = {}
     for device in devices:
-        if device.kind != "n" or device.bulk not in wells:
+        if device.bulk not in RAILS[device.kind]:
+            found.setdefault((device.kind, device.bulk), []).append(device)
+    for diode in diodes:
+        found.setdefault(("n", diode.anode), []).append(diode)
+    return found
+
+
+def forward_waves(kind, members, voltages, length):
+    """Forward bias of every junction of one well, as (device, quantity, wave)."""
+    waves = []
+    for member in members:
+        if isinstance(member, Diode):
+            forward = (node_wave(voltages, member.anode, length)
+                       - node_wave(voltages, member.cathode, length))
+            waves.append((member.name, "pw-dnw", forward))
             continue
-        body = node_wave(voltages, device.bulk, length)
-        for quantity, node in (("vbd", device.drain), ("vbs", device.source)):
-            forward = body - node_wave(voltages, node, length)
-            index = int(np.argmax(forward))
-            candidates.append(Worst(float(forward[index]), device.name, quantity,
-                                    float(time[index])))
-    return pick(candidates)
+        body = node_wave(voltages, member.bulk, length)
+        for end, node in (("d", member.drain), ("s", member.source)):
+            diffusion = node_wave(voltages, node, length)
+            if kind == "p":
+                waves.append((member.name, f"v{end}b", diffusion - body))
+            else:
+                waves.append((member.name, f"vb{end}", body - diffusion))
+    return waves
+
+
+def junction_forward(devices, diodes, time, voltages, ramp_end=RAMP):
+    """Largest forward bias of each well off the rails, in the supply ramp and after it."""
+    length = len(time)
+    phases = {"ramp": time <= ramp_end, "run": time > ramp_end}
+    for phase, mask in phases.items():
+        if not mask.any():
+            raise StressError(f"no time point in the {phase} phase")
+
+    result = {}
+    for (kind, node), members in sorted(wells(devices, diodes).items(),
+                                        key=lambda item: item[0][1]):
+        junctions = forward_waves(kind, members, voltages, length)
+        result[(kind, node)] = {
+            phase: pick(largest(name, {quantity: wave}, time, mask, signed=True)
+                        for name, quantity, wave in junctions)
+            for phase, mask in phases.items()}
+    return result
 
 
 # run
@@ -552,26 +582,38 @@ def main(argv):
     # reduction
     static_mask = window_mask(time, static_windows(schedule))
     result = reduce_stress(devices, time, voltages, static_mask)
-    junction = junction_forward(devices, diodes, time, voltages) if diodes else None
+    junctions = junction_forward(devices, diodes, time, voltages)
 
     peak, static = result["peak"], result["static"]
-    print(f"# {len(devices)} MOS devices, {len(diodes)} p-well diodes, {len(time)} time points, "
-          f"steps near clk edges at most {finest * 1e12:.2f} ps")
+    print(f"# {len(devices)} MOS devices, {len(diodes)} p-well diodes, {len(junctions)} wells "
+          f"off the rails, {len(time)} time points, steps near clk edges at most "
+          f"{finest * 1e12:.2f} ps")
     print(f"# worst v: {peak.describe()}")
     print(f"# worst v static: {static.describe()} (vdd {vdd:g} V)")
     print(f"# worst vgb_off: {result['gate_bulk_off'].describe()}")
-    if junction is not None:
-        print(f"# worst jfwd: {junction.describe()}")
     print(f"# top {args.top_count} devices by peak:")
     for worst in result["ranked"][:args.top_count]:
         print(f"#   {worst.describe()}")
-    print(f"v_max = {peak.value:.4f}")
-    print(f"v_static_max = {static.value:.4f}")
-    print(f"v_peak_max = {peak.value:.4f}")
-    print(f"vgb_off_max = {result['gate_bulk_off'].value:.4f}")
-    if junction is not None:
-        print(f"jfwd_max = {junction.value:.4f}")
 
+    figures = [("v_max", peak.value), ("v_static_max", static.value),
+               ("v_peak_max", peak.value), ("vgb_off_max", result["gate_bulk_off"].value)]
+    if junctions:
+        print(f"# forward bias of each well, in the supply ramp (to {RAMP * 1e6:g} us) "
+              f"and after it:")
+        for (kind, node), worst in junctions.items():
+            well = "n-well" if kind == "p" else "p-well"
+            print(f"#   {well} {node}")
+            print(f"#     ramp {worst['ramp'].describe()}")
+            print(f"#     run  {worst['run'].describe()}")
+        ramp = pick(worst["ramp"] for worst in junctions.values())
+        run = pick(worst["run"] for worst in junctions.values())
+        print(f"# worst jfwd: {pick([ramp, run]).describe()}")
+        figures += [("jfwd_ramp_max", ramp.value), ("jfwd_run_max", run.value),
+                    ("jfwd_max", max(ramp.value, run.value))]
+    else:
+        print("# every body is on its rail, so no jfwd figures")
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
 
 if __name__ == "__main__":
     try:

@@ -251,17 +251,91 @@ def test_missing_node_fails():
                              everywhere(time))
 
 
-def test_junction_forward_bias():
-    count = 11
-    time, voltages = waves(count, body=spike(count, 0.0, 6, 0.5), vin=spike(count, 0.6, 6, 0.2),
-                           vh=0.6, gate=0.0, vdd=1.8)
+def ramp_and_run(count=21, ramp_end=10):
+    """Time axis whose first ramp_end + 1 points lie in the supply ramp."""
+    time = np.arange(count) * 0.1e-6
+    return time, time[ramp_end]
+
+
+def test_switch_in_dnw_well():
+    count = 21
+    time, ramp_end = ramp_and_run(count)
+    _, voltages = waves(count, body=spike(count, 0.0, 16, 0.5), vin=spike(count, 0.6, 16, 0.2),
+                        vh=0.6, gate=0.0, vdd=1.8)
     switch = Mos("x.sw", "n", "vin", "gate", "vh", "body")
-    other = Mos("x.other", "n", "vdd", "gate", "vh", "gate")
+    other = Mos("x.other", "n", "vdd", "gate", "vh", "vss")
     well = stress.Diode("x.dpw", "body", "vdd")
-    worst = stress.junction_forward([other, switch], [well], time, voltages)
-    assert (worst.device, worst.quantity) == ("x.sw", "vbd")
-    assert worst.value == pytest.approx(0.3)
-    assert worst.time == pytest.approx(time[6])
+    voltages["vss"] = np.zeros(count)
+    result = stress.junction_forward([other, switch], [well], time, voltages, ramp_end)
+    assert list(result) == [("n", "body")]
+    run = result[("n", "body")]["run"]
+    assert (run.device, run.quantity) == ("x.sw", "vbd")
+    assert run.value == pytest.approx(0.3)
+    assert run.time == pytest.approx(time[16])
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_nwell_worst_in_ramp_and_run(order):
+    # top-plate n-well with three PMOS: xmpre's source 0.45 V above the well in the ramp
+    # (t[4]), xmlp's drain 0.25 V above it in operation (t[15]), xmtop never forward
+    count = 21
+    time, ramp_end = ramp_and_run(count)
+    _, voltages = waves(count, top=1.0, pre=spike(count, 0.9, 4, 1.45),
+                        latch=spike(count, 0.5, 15, 1.25), drive=0.8, fast=0.0, vdd=1.8)
+    devices = [Mos("x.xmpre", "p", "top", "fast", "pre", "top"),
+               Mos("x.xmlp", "p", "latch", "fast", "top", "top"),
+               Mos("x.xmtop", "p", "drive", "latch", "top", "top")]
+    devices = [devices[i] for i in order]
+    worst = stress.junction_forward(devices, [], time, voltages, ramp_end)[("p", "top")]
+    assert (worst["ramp"].device, worst["ramp"].quantity) == ("x.xmpre", "vsb")
+    assert worst["ramp"].value == pytest.approx(0.45)
+    assert worst["ramp"].time == pytest.approx(time[4])
+    assert (worst["run"].device, worst["run"].quantity) == ("x.xmlp", "vdb")
+    assert worst["run"].value == pytest.approx(0.25)
+    assert worst["run"].time == pytest.approx(time[15])
+
+
+def test_wells_on_rails_are_left_out():
+    # both devices are 0.6 V forward-biased against a rail body, which is the rail's tap
+    count = 21
+    time, ramp_end = ramp_and_run(count)
+    _, voltages = waves(count, vdd=1.8, vss=0.0, high=2.4, low=-0.6, gate=0.9)
+    devices = [Mos("x.p", "p", "high", "gate", "vdd", "vdd"),
+               Mos("x.n", "n", "low", "gate", "vss", "vss"),
+               Mos("x.n0", "n", "low", "gate", "0", "0")]
+    assert stress.junction_forward(devices, [], time, voltages, ramp_end) == {}
+
+
+def test_reverse_bias_reads_negative():
+    # an NMOS in its own p-well, 0.4 V below both diffusions: a sign slip would read +0.4 V
+    count = 21
+    time, ramp_end = ramp_and_run(count)
+    _, voltages = waves(count, body=0.2, d=0.6, s=0.6, gate=1.0)
+    device = Mos("x.n", "n", "d", "gate", "s", "body")
+    worst = stress.junction_forward([device], [], time, voltages, ramp_end)[("n", "body")]
+    assert worst["ramp"].value == pytest.approx(-0.4)
+    assert worst["run"].value == pytest.approx(-0.4)
+
+    # read as a PMOS in an n-well, the same voltages are 0.4 V forward
+    flipped = Mos("x.n", "p", "d", "gate", "s", "body")
+    worst = stress.junction_forward([flipped], [], time, voltages, ramp_end)[("p", "body")]
+    assert worst["run"].value == pytest.approx(0.4)
+
+
+def test_well_with_missing_node_fails():
+    count = 21
+    time, ramp_end = ramp_and_run(count)
+    _, voltages = waves(count, top=1.0, fast=0.0)
+    device = Mos("x.xmpre", "p", "top", "fast", "pre", "top")
+    with pytest.raises(stress.StressError, match="node pre is missing"):
+        stress.junction_forward([device], [], time, voltages, ramp_end)
+
+
+def test_ramp_needs_time_points():
+    time = np.arange(5) * 1e-6 + 2e-6
+    with pytest.raises(stress.StressError, match="ramp"):
+        stress.junction_forward([Mos("x.m", "p", "d", "g", "s", "w")], [], time,
+                                {"d": time, "g": time, "s": time, "w": time})
 
 
 # data checks
