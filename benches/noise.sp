@@ -15,6 +15,10 @@ Rsn vsn vinn 1k
 Xdut clk vinp vinn vhp vhn vdd 0 swath
 Xload vhp vhn vdd 0 swath_cmp_load
 
+* test current across the hold nodes for their capacitance, and the run temperature for kT/C
+Ihold vhn vhp dc 0 ac 0
+Btemp celsius 0 v=temper
+
 * Cb leaves both plates without a DC path in track, and the latch has two DC states. The plates
 * are held at their transient track voltages through noiseless conductances (G elements) and the
 * latch is pinned to the bottom plate, so the operating point is the one the switch really sees.
@@ -58,6 +62,8 @@ alter @gbiasn[gain] = 1e-7
 op
 let topp_op = v(xdut.xcore.xbp.top)
 let gatep_op = v(xdut.xcore.gatep)
+let kelvin = v(celsius) + 273.15
+set kelvin = $&kelvin
 echo "# operating point: top plate $&topp_op V, switch gate $&gatep_op V"
 
 noise v(vhp,vhn) vsp dec 20 1k 100G
@@ -66,8 +72,32 @@ noise v(vhp,vhn) vsp dec 20 1k 100G
 setplot noise1
 let vsq = integ(onoise_spectrum*onoise_spectrum)
 let last = length(vsq) - 1
-let vn = sqrt(vsq[last])*1e6
+let vn_est = sqrt(vsq[last])*1e6
+set vn_est = $&vn_est
+
+* Hold capacitance from the differential admittance at 1 GHz, where the reactance of the hold
+* nodes is a tenth of the source and switch resistance. Y = G + jwC per side, so 2 Im(Y)/w is
+* one side's capacitance whatever G is.
+alter @vsp[acmag] = 0
+alter @ihold[acmag] = 1
+ac lin 1 1G 1G
+let c_hold = 2*imag(1/v(vhp,vhn))/(2*pi*1e9)
+let c_hold_pf = c_hold*1e12
+let vn_ktc = sqrt(2*boltz*$kelvin/c_hold)*1e6
+let vn_est = $vn_est
+echo "vn_est_uv = $&vn_est"
+echo "vn_ktc_uv = $&vn_ktc"
+echo "c_hold_pf = $&c_hold_pf"
+
+* The kit's switch makes less channel noise at VDS = 0 than its resistance implies
+* (doc/failures.md), so the estimate can fall below kT/C, which no sampler can beat.
+if vn_est > vn_ktc
+  let vn = vn_est
+  echo "# vn_uv is the .noise estimate in track (the hold nodes' kT/C is lower)"
+else
+  let vn = vn_ktc
+  echo "# vn_uv is the hold nodes' differential kT/C (the .noise estimate in track is lower)"
+end
 echo "vn_uv = $&vn"
-echo "# vn_uv is an estimate from .noise in track, not a sampled-noise simulation"
 .endc
 .end

@@ -57,6 +57,21 @@ the hold node floating. Finally ngspice's own `onoise_total` read 9291 uV for a 
 trapezoidal integral is 86 uV. The bench now biases both plates through noiseless 10 MOhm
 conductances, pins the latch to the bottom plate, and integrates the spectrum itself.
 
+## Noise estimate below kT/C
+
+The noise bench then read 100.4 uV at tt and 125 C, below the 104.3 uV of differential kT/C for
+hold nodes of 1.011 pF, which no sampler can beat. We compared its spectrum with 4kT·Re(Z) of the
+differential hold-node impedance from an .ac run at the same operating point. The ratio is 0.924
+at every frequency from 1 kHz to 10 GHz, so the cause is neither the band (widening it to 1 Hz to
+1 THz adds 0.1 %), nor the noiseless bias conductances, nor the load. A lone nfet_01v8 in the
+switch's bias (W = 1.2 um, VGS = 1.49 V, VDS = 0, tt, 125 C) gives 0.87 of 4kT·Re(Z): the kit's
+channel-noise model (BSIM4 tnoimod = 1) puts less noise in the conducting switch than its
+resistance implies. The bench now measures the hold capacitance from the differential admittance
+at 1 GHz in the same run and prints `vn_uv` as the larger of the estimate (`vn_est_uv`) and kT/C
+(`vn_ktc_uv`), with `c_hold_pf` and a line naming the one it took. The bench figures are from
+`signoff sim signoff/swath.toml noise --corner tt` on the schematic, and the lone device from a
+deck of its own with the same tt models.
+
 ## Device stress at the sampling edge
 
 The stress bench found the set device `XMon` with 2.62 V from gate to drain at ff_hot: after the
