@@ -1,9 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work, and again later from the plan and the specification
-alone. This table keeps each finding, the case that fails, its severity, what was done and the
-bench or run that now covers it. Figures are from schematic runs; the bench and corner that made
+The plan was reviewed before design work (R1 to R10), and again later from the plan and the
+specification alone (P1 to P4). The first circuit was then reviewed from its netlists, benches and
+waveforms (C1 to C10), and the bootstrap structure that replaced its turn-off was reviewed from the
+specification and that structure alone before it was built (S1 to S6).
+This table keeps each finding, the case that fails, its severity, what was done and the bench
+or run that now covers it. Figures are from schematic runs; the bench and corner that made
 each one is named beside it.
 
 .. list-table::
@@ -34,7 +37,7 @@ each one is named beside it.
      - ff_hot near Nyquist: gate-drain voltage of the switch is k·VDD plus the hold-node lag,
        2.04 V with k = 0.9.
      - serious
-     - k is set from the simulated step lag (case 3 below): 0.78 to 0.88 over the corners. The
+     - k is set from the simulated step lag (P3 below): 0.78 to 0.88 over the corners. The
        gate rises through a long PMOS (``XMres``) with a time constant of 4.7 ns at tt and
        3.1 ns at ff_hot (11.6 ns at ss_cold, where only settling depends on it).
      - ``boot_block`` (``vgd_step_v``, ``tau_rise_ns``), project row ``step_lag``, ``stress``
@@ -79,7 +82,7 @@ each one is named beside it.
      - Pedestal and noise budgets at nominal Ch and without the body-effect factor.
      - minor
      - The plain switch is W = 1.2 um. Pedestal is also run with passives against transistors
-       (case 1).
+       (P1).
      - ``pedestal``, ``make crossings`` (doc/crossings.md)
    * - R10
      - The dnw body can forward-bias the hold-side junction at track start.
@@ -88,7 +91,7 @@ each one is named beside it.
        0.74 V at ss_cold, over the 0.4 V bound, which is a second reason the plain switch is the
        default.
      - ``stress --top swath_dnw``
-   * - C1
+   * - P1
      - Passives move with the transistors at the locked corners, which flatters k, stress and
        pedestal.
      - serious
@@ -99,7 +102,7 @@ each one is named beside it.
        capacitors. Stress with high capacitors is still missed (2.09 V) and is listed.
      - corners ``ss_cold_caplow`` and ``ff_hot_caphigh`` in ``signoff/swath.toml``, rows
        ``stress_caphigh`` and ``step_lag_caphigh``, ``make crossings`` (doc/crossings.md)
-   * - C2
+   * - P2
      - A latch that is only tipped by clock edges can power up on with clk idle, and pull each
        input towards vss through the bottom plate.
      - serious
@@ -108,13 +111,13 @@ each one is named beside it.
        supply ramped and clk held low both gates stay at vss and no input current flows.
      - ``powerup``, project rows ``powerup_gate_off``, ``powerup_input_low``,
        ``powerup_input_high``
-   * - C3
+   * - P3
      - A boost of 1.75 V plus the step lag of the switch exceeds 1.98 V at ff_hot.
      - serious
      - Fixed. k was set from the simulated ff_hot step lag. The gate-drain voltage under a
        full-scale step in track is 1.60 V at ff_hot and 1.70 V at ff_hot with high capacitors.
      - ``boot_block`` (``vgd_step_v``), project rows ``step_lag`` and ``step_lag_caphigh``
-   * - C4
+   * - P4
      - An input step inside the non-overlap turns the switch back on through the gate, which sits
        at the old input.
      - serious
@@ -122,3 +125,53 @@ each one is named beside it.
        (0.5 ns: 38 mV). The input must be held for 10 ns after clk falls. The sequencer, once
        built, raises its sample flag one system clock after clk falls.
      - ``hold_step``, project row ``input_hold``
+   * - S1
+     - 1.95 V, fast, -40 C, high capacitors, vin = 1.25 V: an up-kick capacitor onto ``latch``
+       pushes it 0.40 V above the top plate and 2.08 V above the bottom plate as hold rises
+       (scratch bench of the proposed structure, its own sizes).
+     - serious
+     - No kick onto ``latch``. The latch is tipped at the sampling edge by one down-kick onto
+       ``fast`` from a local inverter, with a pull-up ``XMlp`` strong enough to finish the
+       flip. The kick pulls the plates down, never up.
+     - ``stress``, ``stress_caphigh``, ``stress_cold``
+   * - S2
+     - 1.95 V, fast, 125 C, high capacitors: the set device, gated from ``track`` with its
+       source on the bottom plate, dumps vin-dependent channel charge onto the bottom plate at
+       the sampling edge, 1.92 mV peak to peak of differential pedestal with a 2 um device.
+     - serious
+     - The set device is driven by a local pulse at track start that ends long before the
+       sampling edge, so it can be wide enough to win the set by a wide margin.
+     - ``pedestal``, ``boot_block``
+   * - S3
+     - fast, 125 C, vin = 1.25 V: with the precharge series PMOS gated from a node held at vdd
+       in track, the top plate bleeds into vdd through the precharge pair as soon as ``fast``
+       falls (2.98 V to 2.10 V before hold), while the gate still follows it, so the sampling
+       instant moves with vin.
+     - serious
+     - The series PMOS gate (``pre_g``) is pulled to the top plate in track, pulled up from vdd
+       by an NMOS as hold ends, and pulled to the bottom plate (never below it) through a
+       cascode once hold rises. The top plate reaches vdd only in hold.
+     - ``stress``, ``sfdr``, ``pedestal``
+   * - S4
+     - tt: the gate crosses vin + 0.5 V 1306 ps after track falls at vin = 0.25 V and 623 ps at
+       1.25 V, because a weak latch pull-up fights the latch pull-down, whose threshold is lowest
+       at low vin. Estimated HD3 near -74 dBc.
+     - minor
+     - ``XMlp`` is made strong once the set no longer fights it continuously (S2).
+     - ``boot_block`` (``t_sample_ns`` at both ends of the range), ``sfdr``
+   * - S5
+     - 1.95 V, fast, -40 C, high capacitors, full-scale falling step in track: ``fast`` to vin
+       reaches 1.968 V on the input device with k = 0.92.
+     - minor
+     - k stays at or below 0.88, and the input device is sized so the bottom plate follows a
+       full-scale step.
+     - ``stress_caphigh``, ``stress_cold``
+   * - S6
+     - Supply ramp with clk high: the vdd diffusion of the precharge PMOS forward-biases into its
+       n-well on the top plate, and in track at low vin the same junction is forward-biased by
+       0.18 V (hand estimate at k = 0.78, 1.95 V).
+     - minor
+     - Kept, because the bias stays below 0.4 V in operation, and in the ramp the current is
+       only the charging current of the top-plate cluster. The stress bench prints the largest
+       forward bias of every floating well, in the ramp and in operation.
+     - ``stress`` (``jfwd_ramp_max``, ``jfwd_run_max``)
