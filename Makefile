@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/swath.toml
 
-.PHONY: all sampler test pytest signoff tables body-options crossings clean
+.PHONY: all sampler test pytest signoff tables body-options crossings layout layout-png layout-cells clean
 
 all: sampler
 
@@ -35,6 +35,20 @@ body-options:
 
 crossings:
 	$(PYTHON) scripts/design_runs.py crossings
+
+# drawn core, its plot and the single devices checked on their own
+layout:
+	$(PYTHON) layout/core.py --out build/layout/swath_core.gds
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/swath_core.gds doc/layout.png
+
+layout-cells:
+	$(PYTHON) layout/cells.py --out build/layout/cells
+	$(SIGNOFF) run layout/cells.toml --only drc
+	@for cell in t_nfet t_nfet_long t_nfet_lvt t_pfet t_pfet_long t_switch t_mim_small t_mim_large; do \
+		$(SIGNOFF) extract layout/cells.toml $$cell || exit 1; \
+	done
 
 clean:
 	rm -rf build
