@@ -14,16 +14,14 @@ MODELS = {"nfet": "nfet_01v8", "nfet_lvt": "nfet_01v8_lvt", "pfet": "pfet_01v8"}
 def transistor(name, kind, w, l):
     canvas = core.Canvas(name)
     terminals = core.mos(canvas, 0, 0, w, l, kind)
+    x0, x1 = -l / 2 - core.SD, l / 2 + core.SD
+    body = core.tap(canvas, x0 - 0.81, 0, x0 - 0.4, 0.5, "ntap" if kind == "pfet" else "ptap")
     if kind == "pfet":
-        x0, x1 = -l / 2 - core.SD, l / 2 + core.SD
-        canvas.box("nwell", x0 - 0.18, -1.2, x1 + 0.18, w + 0.18 + 0.7)
-        core.tap(canvas, x0, -0.95, x1, -0.54, "ntap")
-    else:
-        core.tap(canvas, -l / 2 - core.SD, -0.95, l / 2 + core.SD, -0.54, "ptap")
+        canvas.box("nwell", x0 - 0.99, -0.18, x1 + 0.18, max(w, 0.5) + 0.18)
     for port in "sgd":
         terminal = terminals[port]
         canvas.label("met1", terminal.x, terminal.y, port)
-    canvas.label("met1", 0, -0.745, "b")
+    canvas.label("met1", body.x, body.y, "b")
     netlist = (f".subckt {name} d g s b\n"
                f"XM1 d g s b sky130_fd_pr__{MODELS[kind]} w={w} l={l}\n.ends\n")
     return canvas, netlist
@@ -34,20 +32,20 @@ def switch(name):
     w, l = 1.2, 0.15
     terminals = core.mos(canvas, 0, 0, w, l, "nfet")
     x0, x1 = -l / 2 - core.SD - 0.4, l / 2 + core.SD + 0.4
-    core.guard_ring(canvas, x0, -0.4, x1, w + 0.95)
+    ring = core.guard_ring(canvas, x0, -0.4, x1, w + 0.95)
     for port in "sgd":
         terminal = terminals[port]
         canvas.label("met1", terminal.x, terminal.y, port)
-    canvas.label("met1", x0 - 0.205, 0.5, "b")
+    canvas.label("met1", ring.x, ring.y, "b")
     netlist = f".subckt {name} d g s b\nXM1 d g s b sky130_fd_pr__nfet_01v8 w={w} l={l}\n.ends\n"
     return canvas, netlist
 
 
 def capacitor(name, w, l):
     canvas = core.Canvas(name)
-    bottom, top = core.mim(canvas, 0, 0, w, l)
-    canvas.label("met4", top.x, top.y, "top")
-    canvas.label("met3", bottom.x0 + 0.07, bottom.y, "bottom")
+    core.mim(canvas, 0, 0, w, l)
+    canvas.label("met4", w / 2, l / 2, "top")
+    canvas.label("met3", -0.07, l / 2, "bottom")
     netlist = (f".subckt {name} top bottom\n"
                f"XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w={w} l={l}\n.ends\n")
     return canvas, netlist
