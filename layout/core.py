@@ -235,19 +235,18 @@ BOOT = {
 # above it, nearest first. "<" puts a device's drain on the left, "|" starts another n-well, and
 # ptap:NET or ntap:NET is a tap on NET.
 ROWS = [
-    ("n2", ["switch<", "Minp", "Mbot", "Mfoff", "Mfcas"],
-     ["vin", "bottom", "fast_mid", "fast", "track", "vss"],
-     ["gate", "latch", "track_b", "fast", "hold", "vdd"]),
-    ("n1", ["ptap:vss", "Mgb", "Mln", "Moncas", "Mon", "Mfn"],
-     ["latch_mid", "latch", "bottom", "gate", "fast", "vss"], ["latch", "fast", "track", "vdd"]),
-    ("p1", ["ntap:top", "Mlp", "Mfp", "Mtop", "Mres", "Mpre", "|", "ntap:precharge", "Mpreh"],
-     ["drive", "precharge", "top", "latch", "fast", "gate", "vdd"],
-     ["fast", "latch", "bottom", "hold_b"]),
+    ("n", ["switch<", "Mbot", "Mfoff", "ptap:vss", "Mon", "Mgb", "Minp", "Moncas", "Mfcas", "Mln",
+           "Mfn", "ptap:vss"],
+     ["latch", "latch_mid", "fast", "bottom", "track", "fast_mid", "gate", "vin", "vss"],
+     ["gate", "vdd", "fast", "hold", "latch", "track", "track_b"]),
+    ("p", ["ntap:precharge", "Mpreh", "|", "ntap:top", "Mres", "Mtop", "Mpre", "Mlp", "Mfp"],
+     ["top", "latch", "drive", "fast", "precharge", "gate", "vdd"],
+     ["latch", "bottom", "fast", "hold_b"]),
 ]
 
 # nets whose tracks run to the axis, and the spine lines there from the axis outwards
 AXIS_NETS = ["hold_b", "hold", "track_b", "track", "vdd"]
-RISERS = ["latch", "fast", "bottom", "gate"]
+RISERS = ["gate", "latch", "bottom", "fast"]
 
 PITCH = 0.42
 GAP = 0.4
@@ -317,7 +316,7 @@ def row_places(y_start):
     places = {}
     y_track = y_start - PITCH
     for name, elements, below, above in ROWS:
-        y = y_track + PITCH + 0.45 + (len(below) - 1) * PITCH
+        y = y_track + PITCH + 0.2 + 0.45 + (len(below) - 1) * PITCH
         below_y = {net: y - 0.45 - index * PITCH for index, net in enumerate(below)}
         top = y + max(element_size(element)[1] for element in elements)
         above_y = {net: top + 0.35 + index * PITCH for index, net in enumerate(above)}
@@ -327,7 +326,7 @@ def row_places(y_start):
 
 
 # floorplan of the right half (p side), in um from the axis and the cell bottom
-Y_TRACKS = 0.8
+Y_TRACKS = 0.6
 HOLD = (3.5, 0.5, 22.21)
 BOOT_X = 26.45
 RISER_PITCH = 0.5
@@ -337,14 +336,15 @@ RISER_PITCH = 0.5
 # capm keeps 1.48 um from that of Cb, because the KLayout deck spaces bottom plates (capm grown
 # by 0.14 um) 1.2 um apart even on one met3.
 CAPS = {
-    "Cb": (0, 11.66, 12, 12, "top", "bottom", ("p1", "below"), ("p1", "above")),
-    "Cgb": (0, 8.68, 1.5, 1.5, "gate", "bottom", ("n1", "below"), None),
-    "Con": (0, 0.5, 2.5, 2.5, "fast", "track", ("n2", "below"), ("n2", "below")),
-    "Coff": (0, 4.7, 2.5, 2.5, "latch", "track_b", ("n2", "above"), ("n2", "above")),
-    "Cbg": (4.39, 0.5, 5, 5, "bottom", "vss", ("n2", "below"), ("n2", "below")),
+    "Cb": (0, 12.68, 12, 12, "top", "bottom", ("p", "below"), ("p", "above")),
+    "Cgb": (10.5, 9.7, 1.5, 1.5, "gate", "bottom", ("p", "below"), None),
+    "Con": (0, 1.0, 2.5, 2.5, "fast", "track", ("n", "below"), ("n", "below")),
+    "Coff": (0, 8.0, 2.5, 2.5, "latch", "track_b", ("n", "above"), ("n", "above")),
+    "Cbg": (4.39, 0.5, 5, 5, "bottom", "vss", ("n", "below"), ("n", "below")),
 }
-# The top plate of Cbg leaves between Con and Coff and turns down to its track at the pads.
-CAP_TABS = {"Cbg": 3.85}
+# The top plate of Cbg leaves between Con and Coff at y = 4.3 um and turns down to its track in
+# a second column of pads, 0.8 um left of the others.
+CAP_TABS = {"Cbg": (4.3, -0.8)}
 
 
 def stub(canvas, terminal, y, side):
@@ -379,13 +379,13 @@ def draw_half(canvas):
             key = (name, side, net)
             low, high = extents.get(key, (terminal.x, terminal.x))
             extents[key] = (min(low, terminal.x), max(high, terminal.x))
-        if name == "n2":
+        if name == "n":
             switch = {side: terminal for net, terminal, side in terminals if net == "vh"}
             vin = [terminal for net, terminal, _ in terminals if net == "vin"]
 
     # risers, pads and the capacitor column
     riser_x = {net: max(ends) + 0.6 + index * RISER_PITCH for index, net in enumerate(RISERS)}
-    pad_x = riser_x[RISERS[-1]] + 0.8
+    pad_x = riser_x[RISERS[-1]] + 1.6
     column_x = pad_x + 1.9
 
     def track_y(row, side, net):
@@ -397,21 +397,24 @@ def draw_half(canvas):
         mim(canvas, x0, y0, w, l, margin=0.45)
 
         y_top = track_y(*top_row, top_net)
-        y_tab = CAP_TABS.get(name, y_top)
-        canvas.box("met4", pad_x - 0.165, y_tab - 0.2, x0 + 0.5, y_tab + 0.2)
-        canvas.box("met4", pad_x - 0.165, min(y_tab, y_top) - 0.165,
-                   pad_x + 0.165, max(y_tab, y_top) + 0.165)
-        via3(canvas, pad_x, y_top)
-        via2(canvas, pad_x, y_top)
-        reach[(*top_row, top_net)] = pad_x
+        y_tab, shift = CAP_TABS.get(name, (y_top, 0))
+        x_pad = pad_x + shift
+        canvas.box("met4", x_pad - 0.165, y_tab - 0.2, x0 + 0.5, y_tab + 0.2)
+        canvas.box("met4", x_pad - 0.165, min(y_tab, y_top) - 0.165,
+                   x_pad + 0.165, max(y_tab, y_top) + 0.165)
+        via3(canvas, x_pad, y_top)
+        via2(canvas, x_pad, y_top)
+        reach[(*top_row, top_net)] = x_pad
         if bottom_row:
             y_bottom = track_y(*bottom_row, bottom_net)
+            canvas.box("met3", x0 - 0.45, min(y0, y_bottom - 0.25), x0 - 0.05,
+                       max(y0 + l, y_bottom + 0.25))
             via2(canvas, x0 - 0.25, y_bottom)
             reach[(*bottom_row, bottom_net)] = x0 - 0.25
 
     # the plate of Cgb joins that of Cb
     cb, cgb = CAPS["Cb"], CAPS["Cgb"]
-    canvas.box("met3", column_x + cgb[0] - 0.45, cgb[1], column_x + cgb[0] + cgb[2] + 0.14, cb[1])
+    canvas.box("met3", column_x + cgb[0] - 0.14, cgb[1], column_x + cgb[0] + cgb[2] + 0.14, cb[1])
 
     # tracks: to the axis, to their risers and to the capacitors
     for name, _, below, above in ROWS:
@@ -459,7 +462,7 @@ def draw_half(canvas):
     canvas.box("met4", x0 + size - 0.5, drain.y - 0.2, drain.x + 0.165, drain.y + 0.2)
 
     return {
-        "vin": (vin[0].x, track_y("n2", "below", "vin")),
+        "vin": (vin[0].x, track_y("n", "below", "vin")),
         "vh": (x0 + size / 2, y0 + size / 2),
         "height": height,
         "width": column_x + CAPS["Cb"][0] + CAPS["Cb"][2] + 0.5,
