@@ -102,11 +102,11 @@ def poly_contact(canvas, x, y):
 
 # transistors
 
-def mos(canvas, x, y, w, l, kind, gate="top"):
+def mos(canvas, x, y, w, l, kind):
     """One finger with its gate at x, diffusion from y to y + w, source left and drain right.
 
     kind is nfet, nfet_lvt or pfet; the n-well of a pfet is drawn by the caller. Returns the
-    met1 terminals s, g, d.
+    met1 terminals s, g (above the diffusion) and d.
     """
     left, right = x - l / 2, x + l / 2
     canvas.box("diff", left - SD, y, right + SD, y + w)
@@ -116,12 +116,8 @@ def mos(canvas, x, y, w, l, kind, gate="top"):
         canvas.box("lvtn", left - SD - 0.125, y - 0.18, right + SD + 0.125, y + w + 0.18)
 
     # gate, with its contact 0.26 um clear of the diffusion
-    if gate == "top":
-        yc = y + w + 0.345
-        canvas.box("poly", left, y - 0.13, right, yc)
-    else:
-        yc = y - 0.345
-        canvas.box("poly", left, yc, right, y + w + 0.13)
+    yc = y + w + 0.345
+    canvas.box("poly", left, y - 0.13, right, yc)
     g = poly_contact(canvas, x, yc)
     if l > 0.27:
         canvas.box("poly", left, yc - 0.165, right, yc + 0.165)
@@ -133,11 +129,6 @@ def mos(canvas, x, y, w, l, kind, gate="top"):
         li_to_met1(canvas, xc, y, y + w)
         terminals[name] = Terminal(xc - 0.115, y, xc + 0.115, y + w)
     return terminals
-
-
-def mos_width(l):
-    """Diffusion length of one finger."""
-    return l + 2 * SD
 
 
 # taps and wells
@@ -238,15 +229,20 @@ ROWS = [
     ("n", ["switch<", "Mbot", "Mfoff", "ptap:vss", "Mon", "Mgb", "Minp", "Moncas", "Mfcas", "Mln",
            "Mfn", "ptap:vss"],
      ["latch", "latch_mid", "fast", "bottom", "track", "fast_mid", "gate", "vin", "vss"],
-     ["gate", "vdd", "fast", "hold", "latch", "track", "track_b"]),
+     ["gate", "vdd", "track_b", "latch", "hold", "fast", "track"]),
     ("p", ["ntap:precharge", "Mpreh", "|", "ntap:top", "Mres", "Mtop", "Mpre", "Mlp", "Mfp"],
      ["top", "latch", "drive", "fast", "precharge", "gate", "vdd"],
      ["latch", "bottom", "fast", "hold_b"]),
 ]
 
-# nets whose tracks run to the axis, and the spine lines there from the axis outwards
-AXIS_NETS = ["hold_b", "hold", "track_b", "track", "vdd"]
-RISERS = ["gate", "latch", "bottom", "fast"]
+# Nets whose tracks run to the axis, and the spine lines there from the axis outwards. The lines
+# enter at the bottom edge and stop at their last track, and vdd sits between track and track_b,
+# because coupling and load on those two clocks upset the turn-off kicks at ss_cold.
+AXIS_NETS = ["hold", "track", "vdd", "track_b", "hold_b"]
+SPINE_PITCH = 0.9
+RISERS = ["gate", "latch", "bottom", "fast", "track"]
+# tracks that stop at their riser instead of running to the axis, to keep clock load down
+LOCAL = [("n", "below", "track")]
 
 PITCH = 0.42
 GAP = 0.4
@@ -282,6 +278,7 @@ def draw_row(canvas, x, y, elements):
             terminals.append((net, tap(canvas, x, y, x + width, y + height, kind), "below"))
             implant = "psdm" if kind == "ptap" else "nsdm"
             body = (x, x + width, height)
+            in_well = kind == "ntap"
         else:
             name = element.rstrip("<")
             model, w, l, drain, gate, source = BOOT[name]
@@ -292,6 +289,7 @@ def draw_row(canvas, x, y, elements):
                           (gate, device["g"], "above")]
             implant = "psdm" if model == "pfet" else "nsdm"
             body = (x_diff, x_diff + l + 2 * SD, w)
+            in_well = model == "pfet"
             if name == "switch":
                 ring = guard_ring(canvas, x + 0.41, y - 0.4, x + width - 0.41, y + w + 0.95)
                 terminals.append(("vss", ring, "below"))
@@ -301,13 +299,13 @@ def draw_row(canvas, x, y, elements):
             canvas.box(implant, previous[1] + 0.1, y - 0.125, body[0] - 0.1,
                        y + min(previous[2], body[2]) + 0.125)
         previous = (implant, body[1], body[2])
-        if element.startswith("ntap") or ":" not in element and BOOT[name][0] == "pfet":
+        if in_well:
             wells[-1].append((x, x + width, height))
         x += width + GAP
     for well in wells:
         if well:
             canvas.box("nwell", well[0][0] - 0.18, y - 0.18, well[-1][1] + 0.18,
-                       y + max(part[2] for part in well if part) + 0.18)
+                       y + max(part[2] for part in well) + 0.18)
     return terminals, x - GAP
 
 
@@ -316,6 +314,7 @@ def row_places(y_start):
     places = {}
     y_track = y_start - PITCH
     for name, elements, below, above in ROWS:
+        # 0.2 um more between two bands, whose stubs come from opposite sides
         y = y_track + PITCH + 0.2 + 0.45 + (len(below) - 1) * PITCH
         below_y = {net: y - 0.45 - index * PITCH for index, net in enumerate(below)}
         top = y + max(element_size(element)[1] for element in elements)
@@ -327,8 +326,8 @@ def row_places(y_start):
 
 # floorplan of the right half (p side), in um from the axis and the cell bottom
 Y_TRACKS = 0.6
-HOLD = (3.5, 0.5, 22.21)
-BOOT_X = 26.45
+HOLD = (4.5, 0.5, 22.21)
+BOOT_X = 27.45
 RISER_PITCH = 0.5
 
 # bootstrap capacitors: capm corner from the column's left edge, w, l, capm net, met3 net,
@@ -423,7 +422,7 @@ def draw_half(canvas):
                 y = track_y(name, side, net)
                 low, high = extents.get((name, side, net), (None, None))
                 points = [x for x in (low, high) if x is not None]
-                if net in AXIS_NETS or net == "vss":
+                if (net in AXIS_NETS or net == "vss") and (name, side, net) not in LOCAL:
                     points.append(0)
                 if net in riser_x:
                     points.append(riser_x[net])
@@ -440,12 +439,13 @@ def draw_half(canvas):
     # spine, with the tracks of its nets and the vss sheet above it
     height = CAPS["Cb"][1] + CAPS["Cb"][3] + 0.5
     for index, net in enumerate(AXIS_NETS):
-        x = 0.45 + 0.6 * index
-        canvas.box("met1", x - 0.15, 0, x + 0.15, height)
-        for name, _, below, above in ROWS:
-            for side, nets in (("below", below), ("above", above)):
-                if net in nets:
-                    via1(canvas, x, track_y(name, side, net))
+        x = 0.45 + SPINE_PITCH * index
+        ys = [track_y(name, side, net) for name, _, below, above in ROWS
+              for side, nets in (("below", below), ("above", above))
+              if net in nets and (name, side, net) not in LOCAL]
+        canvas.box("met1", x - 0.15, 0, x + 0.15, max(ys) + 0.16)
+        for y in ys:
+            via1(canvas, x, y)
     for name, _, below, _ in ROWS:
         if "vss" in below:
             via2(canvas, 0, track_y(name, "below", "vss"))
@@ -496,7 +496,7 @@ def main():
         x, y = places["vh"]
         top.label("met4", sign * x, y, "vh" + side)
     for index, net in enumerate(AXIS_NETS):
-        top.label("met1", 0.45 + 0.6 * index, places["height"] - 0.3, net)
+        top.label("met1", 0.45 + SPINE_PITCH * index, 0.3, net)
     top.label("met3", 0, places["height"] / 2, "vss")
     width = places["width"]
     top.box("boundary", -width, 0, width, places["height"])

@@ -21,12 +21,12 @@ then, with the bottom plate, to vss. No device ever holds a boosted node against
 
 ## Results
 
-All figures come from the schematic netlists (no layout is drawn yet), from `signoff run
+All figures come from the schematic netlists (the drawn core is not adopted yet), from `signoff run
 signoff/swath.toml` as `make test` runs it, with the benches of `benches/`. The three corners on
 the right are the project's own: two with the passives moved against the transistors, and the
 one with the fastest edges. Units are those of the limit. Figures in bold miss their limit and
 stand in `signoff/pending`, with the parts not built yet: the behavioural model, the digital
-sequencer and its flow, the drawn core and the planted faults.
+sequencer and its flow and the planted faults.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold, caps low | ff_hot, caps high | ff, 1.95 V, -40 C |
 |---|---|---|---|---|---|---|---|
@@ -115,3 +115,47 @@ option (doc/body_options.md, schematic runs of `make body-options`).
 The benches are in `benches/`, the measurement scripts in `scripts/` and their tests in `tests/`.
 Design failures met on the way are in doc/failures.md, and the review of the plan, with the bench
 that covers each finding, in doc/design_review.rst.
+
+## Layout
+
+The core is drawn by `layout/core.py` with gdstk as one flat cell, `swath_core`, which is mirrored
+about the vertical axis so that both sides see the same coupling. The clock lines (track, track_b,
+hold, hold_b) and vdd enter at the bottom edge on the axis as mirrored pairs of met1 lines. Their
+met2 tracks cross the axis and join each pair. From the axis outwards each side holds its hold
+capacitor, the sampling switch in a p+ guard ring, the two device rows of the bootstrap and its
+capacitors, with Cb beside the PMOS row. The hold capacitor's met3 plate is vss and runs on over
+the axis, so it shields the clock tracks beneath it from the hold node. Every MIM has its capm
+plate on the node of the schematic's first terminal and its met3 plate on the stiffer one. The
+PMOS devices of the bootstrap sit in two n-well islands, tied to top and to precharge, and no
+well is on vdd.
+
+![Drawn core](doc/layout.png)
+
+The devices of the bootstrap are listed in one table at the top of the script (`BOOT`), placed in
+rows (`ROWS`) and joined by met2 tracks in the listed order, with met1 stubs from the terminals
+and met1 risers between rows. The capacitors and their tracks are placed by `CAPS`.
+
+| Figure | Value |
+|---|---|
+| Size | 123.48 x 25.18 um (3109 um2) |
+| DRC, KLayout deck and Magic full rules | no errors |
+| LVS against the schematic without its `Cw_*` lines | match |
+| Extracted wiring on gatep, gaten | 11.2 fF |
+| on top (xbp_top, xbn_top) | 20.7 fF, 13.5 fF of it to bottom |
+| on bottomp, bottomn | 33.5 fF, 9.9 fF of it to vss |
+| on vhp, vhn | 47.1 fF, nearly all to vss |
+| on latch, fast | 12.5 fF, 13.7 fF |
+
+The figures come from `signoff run signoff/swath_core.toml -D schematics=build/lvs`, where
+`build/lvs` holds the three schematics without their estimated wire loads, and from the
+capacitors of `build/extracted/swath_core.spice`. Magic counts the met4 over each capm as wiring
+to the met3 plate, which is most of the load on vh and between top and bottom. The configuration
+judges the core alone with the `core_settle` bench (the settling stimulus, clocks from
+`swath_clkgen`). Extracted, it settles to 0.00054 mV at tt and 0.014 mV at ff_hot, but fails at
+ss_cold (371.5 mV), where the schematic gives 0.00017 mV. The bootstrap's turn-off kicks do not
+survive the drawn wiring on the track clock, the latch nodes, the gate and the plates together.
+
+    make layout          # build/layout/swath_core.gds
+    make layout-png      # doc/layout.png
+    make layout-cells    # each device alone through DRC and extraction
+    signoff run signoff/swath_core.toml
