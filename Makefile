@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/swath.toml
 
-.PHONY: all sampler test pytest signoff tables body-options crossings clean
+.PHONY: all sampler test pytest signoff tables body-options crossings convergence clean
 
 all: sampler
 
@@ -35,6 +35,9 @@ body-options:
 
 crossings:
 	$(PYTHON) scripts/design_runs.py crossings
+
+convergence:
+	$(PYTHON) scripts/design_runs.py convergence
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,10 @@ spec = importlib.util.spec_from_file_location("design_runs", ROOT / "scripts/des
 design_runs = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(design_runs)
 
+Error = design_runs.DesignRunError
+
+
+# body options
 
 def test_dnw_option_swaps_the_hierarchy(tmp_path):
     config = design_runs.write_config(tmp_path, "dnw").read_text()
@@ -25,9 +30,14 @@ def test_plain_option_keeps_the_hierarchy(tmp_path):
     assert "swath_dnw" not in deck
 
 
+def test_unknown_option_fails(tmp_path):
+    with pytest.raises(KeyError):
+        design_runs.write_config(tmp_path, "triple")
+
+
 def test_crossings_add_corners(tmp_path):
     base = (ROOT / "signoff/swath.toml").read_text()
-    config = design_runs.write_config(tmp_path, "plain", crossings=True).read_text()
+    config = design_runs.write_config(tmp_path, corners=design_runs.CROSSINGS).read_text()
     for name in design_runs.CROSSINGS:
         assert config.count(f'name = "{name}"') == 1
     assert config.count("[[corner]]") - base.count("[[corner]]") == sum(
@@ -36,6 +46,96 @@ def test_crossings_add_corners(tmp_path):
     assert 'process = "ss"' in block and 'cap = "low"' in block and 'res = "low"' in block
 
 
-def test_unknown_option_fails(tmp_path):
-    with pytest.raises(KeyError):
-        design_runs.write_config(tmp_path, "triple")
+# convergence variant
+
+@pytest.mark.parametrize("text, value", [("0.5n", 0.5e-9), ("36.3u", 36.3e-6), ("1meg", 1e6),
+                                         ("2", 2.0), ("10ns", 10e-9), ("1e-9", 1e-9)])
+def test_spice_numbers(text, value):
+    assert design_runs.spice_number(text) == pytest.approx(value)
+
+
+def test_spice_number_rejects_text():
+    with pytest.raises(Error):
+        design_runs.spice_number("{tstop}")
+
+
+@pytest.mark.parametrize("line, expected", [
+    ("tran 0.5n 36.3u", "tran 0.5n 36.3u 0 2.5e-10"),
+    ("tran 0.1n 3.5u 0 1n", "tran 0.1n 3.5u 0 5e-10"),
+    ("tran 1u 10u", "tran 1u 10u 0 1e-07"),
+    ("tran 0.1n 3.5u 1u uic", "tran 0.1n 3.5u 1e-06 5e-11 uic"),
+])
+def test_halved_step(line, expected):
+    assert design_runs.halved_step(line) == expected
+
+
+@pytest.mark.parametrize("line", ["tran", "tran 0.5n", "ac dec 10 1 1g"])
+def test_halved_step_rejects_other_lines(line):
+    with pytest.raises(Error):
+        design_runs.halved_step(line)
+
+
+def test_tightened_deck_needs_one_transient():
+    with pytest.raises(Error, match="2 transient lines"):
+        design_runs.tightened_deck("* deck\ntran 1n 1u\ntran 1n 2u\n")
+    with pytest.raises(Error, match="0 transient lines"):
+        design_runs.tightened_deck("* deck\nop\n")
+
+
+def test_tightened_reltol():
+    config = 'include = "x"\n[spice]\noptions = "num_threads=1 reltol=1e-4"\n'
+    assert 'options = "num_threads=1 reltol=1e-5"' in design_runs.tightened_reltol(config)
+    bare = '[spice]\noptions = "num_threads=1"\n'
+    assert 'options = "num_threads=1 reltol=1e-5"' in design_runs.tightened_reltol(bare)
+    with pytest.raises(Error, match="options"):
+        design_runs.tightened_reltol("[spice]\n")
+
+
+def test_tight_config_leaves_the_product_alone(tmp_path):
+    product = (ROOT / "benches/sfdr.sp").read_text()
+    config = design_runs.write_tight_config(tmp_path).read_text()
+    deck = (tmp_path / "sfdr.sp").read_text()
+    assert "tran 0.5n 36.3u 0 2.5e-10" in deck
+    assert "reltol=1e-5" in config and "reltol=1e-4" not in config
+    assert f'deck = "{tmp_path / "sfdr.sp"}"' in config
+    assert (ROOT / "benches/sfdr.sp").read_text() == product
+    assert "reltol=1e-4" in (ROOT / "signoff/swath.toml").read_text()
+
+
+# results
+
+def test_figures_and_missed_rows():
+    log = ("hold_err_mv = 9.11433E-14\n# vn_uv = 3\nvn_uv = 104.297\nk = .85\nname = x\n")
+    assert design_runs.figures_of(log) == {"hold_err_mv": 9.11433e-14, "vn_uv": 104.297,
+                                           "k": 0.85}
+    output = ("sfdr x: sfdr_db=60.1\n"
+              "row sfdr, missed on the schematic: 60.1 dB (at least 66) at x\n"
+              "row sfdr_tt_stretch, missed on the schematic: 60.1 dB (at least 74) at x\n"
+              "row settle, met on the schematic: 0.1 mV (at most 1) at x\n"
+              "row stress, not measured: 1 of 1 runs gave no value\n")
+    assert design_runs.missed_rows(output, {"sfdr_tt_stretch"}) == ["sfdr", "stress"]
+
+
+def test_stretch_rows_come_from_the_locked_file():
+    assert {"sfdr_tt_stretch", "model_sndr_stretch"} <= design_runs.stretch_rows()
+    assert "sfdr" not in design_runs.stretch_rows()
+
+
+def test_cached_result_is_not_run_again(tmp_path):
+    calls = []
+
+    def run():
+        calls.append(1)
+        return {"figures": {"sfdr_db": 70.0}, "reason": ""}
+
+    path = tmp_path / "results" / "sfdr__tt.json"
+    first = design_runs.cached(path, run)
+    second = design_runs.cached(path, run)
+    assert calls == [1]
+    assert first == second == json.loads(path.read_text())
+    assert first["figures"] == {"sfdr_db": 70.0} and "seconds" in first
+
+
+def test_jobs_are_limited_to_four():
+    with pytest.raises(SystemExit):
+        design_runs.main(["crossings", "--jobs", "5"])

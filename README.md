@@ -74,8 +74,8 @@ is listed in `signoff/pending`, which CI prints. `.ci/run` installs what is miss
 `make test` in a fresh virtual environment.
 
 Other targets are `make tables` (gm/ID, switch and inverter tables from ngspice sweeps),
-`make body-options` (doc/body_options.md) and `make crossings` (doc/crossings.md). They are
-design runs outside CI.
+`make body-options` (doc/body_options.md), `make crossings` (doc/crossings.md) and
+`make convergence` (doc/convergence.md). They are design runs outside CI.
 
 ## Ports
 
