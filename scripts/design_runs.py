@@ -3,10 +3,14 @@
 
 import argparse
 import concurrent.futures
+import itertools
 import json
+import os
 import re
+import shutil
 import subprocess
 import sys
+import textwrap
 import time
 import tomllib
 from pathlib import Path
@@ -19,7 +23,7 @@ FIGURES = {
     "sfdr": ["sfdr_db"],
     "pedestal": ["var_mv"],
     "settle": ["err_mv"],
-    "stress": ["v_max", "vgb_off_max", "jfwd_max"],
+    "stress": ["v_max", "vgb_off_max", "jfwd_ramp_max", "jfwd_run_max"],
     "boot_block": ["k", "tau_rise_ns", "t_sample_ns", "fall_margin_ns", "vgd_step_v"],
     "clkgen_block": ["t_sample_ns", "nov_fall_ns", "nov_rise_ns", "overshoot_mv"],
 }
@@ -29,34 +33,28 @@ OPTIONS = {
     "dnw": ("spice/swath_core_dnw.spice", "spice/swath_dnw.spice", " --top swath_dnw"),
 }
 
-# corners beyond the three of the specification: passives against transistors, and the
-# crossings of supply and temperature that the ranges allow
-CROSSINGS = {
-    "ss_cold_caplow": dict(process="ss", vdd=1.5, temp=-40, rescap="low"),
-    "ff_hot_caphigh": dict(process="ff", vdd=1.95, temp=125, rescap="high"),
-    "ss_hot_low": dict(process="ss", vdd=1.5, temp=125, rescap=None),
-    "ff_hot_low": dict(process="ff", vdd=1.5, temp=125, rescap=None),
-    "ff_cold_high": dict(process="ff", vdd=1.95, temp=-40, rescap=None),
-    "tt_caphigh": dict(process="tt", vdd=1.8, temp=27, rescap="high"),
-    "tt_caplow": dict(process="tt", vdd=1.8, temp=27, rescap="low"),
-}
-CROSSING_BENCHES = {
-    "ss_cold_caplow": ["pedestal", "settle", "sfdr", "stress", "boot_block"],
-    "ff_hot_caphigh": ["pedestal", "settle", "sfdr", "stress", "boot_block"],
-    "ss_hot_low": ["boot_block", "clkgen_block"],
-    "ff_hot_low": ["boot_block", "clkgen_block"],
-    "ff_cold_high": ["boot_block", "clkgen_block", "stress"],
-    "tt_caphigh": ["boot_block"],
-    "tt_caplow": ["boot_block"],
-}
+# crossings of the specification's ranges
+PROCESSES = ["ss", "ff", "sf", "fs"]
+SUPPLIES = [1.5, 1.95]
+TEMPERATURES = [-40, 125]
+PASSIVES = ["low", "high"]
+CROSSING_BENCHES = ["sfdr", "stress", "pedestal", "settle"]
 
+# the kit's other model set, at the skewed processes with typical passives
+MODEL_SET_PROCESSES = ["fs", "sf"]
+MODEL_SET_BENCHES = ["boot_block", "function"]
+MODEL_SET_POST = {"function": ["scripts/function.py", "--skip", "5e-6"]}
+KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice"
+KIT_RESCAP = "$PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_{0}__cap_{0}{1}.spice"
 
 # convergence: the sfdr bench as it is, and with half the time step and a tenfold reltol
 CONVERGENCE_CORNERS = ["tt", "ss_cold", "ff_cold_high"]
 TIGHT_RELTOL = "1e-5"
 CONVERGENCE_AIM_DB = 0.5
 
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# a figure printed by echo or print, or by meas with its instant or window after it
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+                         r"(?:\s+(?:at|from|to)\s*=.*)?\s*$")
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
                "p": 1e-12, "f": 1e-15}
 
@@ -66,6 +64,29 @@ class DesignRunError(Exception):
 
 
 # variant configurations
+
+def crossing_name(process, vdd, temp, passives=None):
+    supply = f"{vdd:g}".replace(".", "v")
+    name = f"{process}_{supply}_{'cold' if temp < 0 else 'hot'}"
+    return f"{name}_cap{passives}" if passives else name
+
+
+def crossing_corners():
+    corners = {}
+    for process, vdd, temp, passives in itertools.product(PROCESSES, SUPPLIES, TEMPERATURES,
+                                                           PASSIVES):
+        corners[crossing_name(process, vdd, temp, passives)] = dict(
+            process=process, vdd=vdd, temp=temp, rescap=passives)
+    return corners
+
+
+def model_set_corners():
+    corners = {}
+    for process, vdd, temp in itertools.product(MODEL_SET_PROCESSES, SUPPLIES, TEMPERATURES):
+        corners[crossing_name(process, vdd, temp)] = dict(process=process, vdd=vdd, temp=temp,
+                                                          rescap=None)
+    return corners
+
 
 def corner_text(name, corner):
     text = (f'\n[[corner]]\nname = "{name}"\nprocess = "{corner["process"]}"\n'
@@ -162,6 +183,13 @@ def stretch_rows(config=CONFIG):
     return names
 
 
+def summary_figures(line):
+    """Figures of the summary line of signoff sim, after the bench, corner and conditions."""
+    printed = line.partition(": ")[2]
+    return {name: float(value) for name, value in
+            re.findall(r"\b(\w+)=([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?=,|$)", printed)}
+
+
 def missed_rows(text, ignored=frozenset()):
     found = re.findall(r"^row (\w+), (?:missed|not measured)", text, flags=re.M)
     return sorted(set(found) - set(ignored))
@@ -187,11 +215,69 @@ def simulate(config, bench, corner, out):
     if run.returncode < 0:
         raise DesignRunError(f"{' '.join(command)} stopped by signal {-run.returncode}")
     first = run.stdout.splitlines()[0] if run.stdout.strip() else run.stderr.strip()
-    values = dict(re.findall(r"\b(\w+)=([-+0-9.eE]+)\b", first))
-    figures = {name: float(values[name]) for name in FIGURES[bench] if name in values}
+    figures = summary_figures(first)
+    found = any(name in figures for name in FIGURES[bench])
     return {"figures": figures, "missed": missed_rows(run.stdout, stretch_rows()),
-            "reason": "" if figures else first[:200],
+            "reason": "" if found else first[:200],
             "command": " ".join(command[:8]).replace(str(ROOT) + "/", ""),
+            "folder": str(out.relative_to(ROOT))}
+
+
+def model_set_deck(text, process, rescap=None):
+    """A deck of signoff's with the kit's .lib model set in place of the combined models."""
+    lines = text.splitlines()
+    combined = [index for index, line in enumerate(lines)
+                if re.match(r"\.include\s+\S*/libs\.tech/combined/", line.strip(), flags=re.I)]
+    if not combined:
+        raise DesignRunError("the deck has no include of the combined models")
+    kit = [f".lib {KIT_LIBRARY} {process}"]
+    if rescap:
+        kit += [f".include {KIT_RESCAP.format(rescap, suffix)}" for suffix in ("", "__lin")]
+    first = combined[0]
+    kept = [line for index, line in enumerate(lines) if index not in combined]
+    return "\n".join(kept[:first] + kit + kept[first:]) + "\n"
+
+
+def absolute_includes(text, folder):
+    def absolute(match):
+        path = Path(match.group(2))
+        return match.group(1) + str(path if path.is_absolute() else folder / path)
+
+    return re.sub(r"^(\.include\s+)(\S+)", absolute, text, flags=re.M | re.I)
+
+
+def simulate_model_set(signoff_out, bench, corner, vdd, out):
+    """Rerun the deck that signoff sim wrote with the .lib model set, through ngspice itself."""
+    decks = sorted((signoff_out / "spec" / bench).glob("*/run.sp"))
+    if len(decks) != 1:
+        return {"figures": {}, "reason": f"{len(decks)} decks of signoff sim found, not one"}
+    source = decks[0]
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    deck = out / "run.sp"
+    text = absolute_includes(source.read_text(), source.parent)
+    deck.write_text(model_set_deck(text, corner["process"], corner["rescap"]))
+
+    environment = dict(os.environ, SIGNOFF_DIR=str(out), SIGNOFF_VDD=str(vdd))
+    log = out / "run.log"
+    with open(log, "w") as handle:
+        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=out, stdout=handle,
+                             stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text()
+    errors = [line.strip() for line in text.splitlines() if line.lower().startswith("error")]
+    if run.returncode != 0 or errors:
+        return {"figures": {}, "reason": errors[0] if errors else f"ngspice exit {run.returncode}"}
+    if bench in MODEL_SET_POST:
+        post = subprocess.run([sys.executable, *MODEL_SET_POST[bench]], cwd=ROOT, env=environment,
+                              capture_output=True, text=True)
+        if post.returncode != 0:
+            return {"figures": {}, "reason": post.stderr.strip()[:200]}
+        text += post.stdout
+    found = figures_of(text)
+    figures = {name: found[name] for name in FIGURES[bench] if name in found}
+    missing = [name for name in FIGURES[bench] if name not in found]
+    return {"figures": figures, "reason": f"no {', '.join(missing)}" if missing else "",
             "folder": str(out.relative_to(ROOT))}
 
 
@@ -207,6 +293,16 @@ def run_all(jobs, workers):
 
 def cached_simulation(result_path, config, bench, corner, out):
     return cached(result_path, lambda: simulate(config, bench, corner, out))
+
+
+def cached_model_set(build, config, bench, name, corner):
+    out = build / "runs" / bench / name
+    combined = cached(build / "results" / f"{bench}__{name}.json",
+                      lambda: simulate(config, bench, name, out))
+    kit = cached(build / "results" / f"{bench}__{name}__lib.json",
+                 lambda: simulate_model_set(out, bench, corner, corner["vdd"],
+                                            build / "runs" / f"{bench}_lib" / name))
+    return combined, kit
 
 
 # tables
@@ -250,26 +346,118 @@ def body_table(workers):
 
 def crossing_table(workers):
     build = ROOT / "build/design/crossings"
-    config = write_config(build, corners=CROSSINGS)
-    jobs = [((bench, corner), simulate, (config, bench, corner, build / f"run_{bench}_{corner}"))
-            for corner, benches in CROSSING_BENCHES.items() for bench in benches]
+    crossings = crossing_corners()
+    model_sets = model_set_corners()
+    config = write_config(build, corners={**crossings, **model_sets}, name="crossings.toml")
+    corners = ["tt"] + list(crossings)
+
+    jobs = [((bench, corner), cached_simulation,
+             (build / "results" / f"{bench}__{corner}.json", config, bench, corner,
+              build / "runs" / bench / corner))
+            for corner in corners for bench in CROSSING_BENCHES]
+    jobs += [((bench, name, "sets"), cached_model_set, (build, config, bench, name, corner))
+             for name, corner in model_sets.items() for bench in MODEL_SET_BENCHES]
+    started = time.monotonic()
     results = run_all(jobs, workers)
-    lines = ["| Corner | Bench | Figures |", "|---|---|---|"]
-    notes = []
-    for corner, benches in CROSSING_BENCHES.items():
-        for bench in benches:
+    wall = time.monotonic() - started
+
+    # one row per corner, every figure of the four benches
+    columns = [(bench, figure) for bench in CROSSING_BENCHES for figure in FIGURES[bench]]
+    lines = ["| Corner | " + " | ".join(f"{bench} {figure}" for bench, figure in columns)
+             + " | Rows missed |",
+             "|---|" + "---|" * len(columns) + "---|"]
+    notes, misses = [], {}
+    for corner in corners:
+        cells, missed = [], []
+        for bench, figure in columns:
             result = results[(bench, corner)]
-            text = ", ".join(f"{k} {number(v)}" for k, v in result["figures"].items()) or "-"
-            lines.append(f"| {corner} | {bench} | {text} |")
+            cells.append(number(result["figures"][figure]) if figure in result["figures"]
+                         else "-")
+        for bench in CROSSING_BENCHES:
+            result = results[(bench, corner)]
+            missed += result["missed"]
             if result["reason"]:
-                notes.append(f"- {bench} {corner}: {result['reason']}")
-    head = ["# Corner crossings", "",
-            "Generated by `make crossings` (scripts/design_runs.py); do not edit. Schematic",
-            "netlists, default body option, one `signoff sim` run per cell, no mismatch. Passives",
-            "move against the transistors in the first two corners; the rest cross supply and",
-            "temperature. A dash is a run that gave no figure; the reasons follow the table.", ""]
-    tail = ["", "Runs without a figure:", ""] + notes if notes else []
-    return head + lines + tail, bool(notes)
+                notes.append(f"- {bench} at {corner}: {result['reason']}")
+        for row in missed:
+            misses.setdefault(row, []).append(corner)
+        lines.append(f"| {corner} | " + " | ".join(cells) + f" | {', '.join(missed) or '-'} |")
+
+    worst = ["| Figure | Worst | Corner |", "|---|---|---|"]
+    for bench, figure in columns:
+        values = [(results[(bench, corner)]["figures"][figure], corner) for corner in corners
+                  if figure in results[(bench, corner)]["figures"]]
+        if values:
+            pick = min if figure == "sfdr_db" else max
+            value, corner = pick(values)
+            worst.append(f"| {bench} {figure} | {number(value)} | {corner} |")
+
+    # the two model sets side by side
+    set_columns = [(bench, figure) for bench in MODEL_SET_BENCHES for figure in FIGURES[bench]]
+    sets = ["| Corner | Model set | " + " | ".join(f"{bench} {figure}"
+                                                   for bench, figure in set_columns) + " |",
+            "|---|---|" + "---|" * len(set_columns)]
+    for name in model_sets:
+        for label, index in (("combined", 0), (".lib", 1)):
+            cells = []
+            for bench, figure in set_columns:
+                result = results[(bench, name, "sets")][index]
+                cells.append(number(result["figures"][figure]) if figure in result["figures"]
+                             else "-")
+                if result["reason"]:
+                    notes.append(f"- {bench} at {name}, {label} models: {result['reason']}")
+            sets.append(f"| {name} | {label} | " + " | ".join(cells) + " |")
+        for bench in MODEL_SET_BENCHES:
+            for row in results[(bench, name, "sets")][0]["missed"]:
+                misses.setdefault(row, []).append(f"{name} (combined)")
+
+    seconds = sum(result["seconds"] for key, result in results.items() if len(key) == 2)
+    seconds += sum(part["seconds"] for key, pair in results.items() if len(key) == 3
+                   for part in pair)
+    text = crossing_document(lines, worst, sets, misses, sorted(set(notes)), seconds)
+    print(f"crossings: {len(jobs)} cases, {wall / 60:.1f} min wall time with {workers} workers, "
+          f"{seconds / 3600:.1f} h of simulation in the result files")
+    return text, bool(notes)
+
+
+def paragraph(text):
+    return textwrap.wrap(" ".join(text.split()), width=96) + [""]
+
+
+def crossing_document(lines, worst, sets, misses, notes, seconds):
+    head = (["# Corner crossings", ""] + paragraph(f"""
+        Generated by `make crossings` (scripts/design_runs.py); do not edit. The specification's
+        corners pair the passives with the transistors and the supply with the temperature.
+        Here every process ({", ".join(PROCESSES)}) is crossed with both supply ends
+        ({SUPPLIES[0]:g} and {SUPPLIES[1]:g} V), both temperature ends ({TEMPERATURES[0]} and
+        {TEMPERATURES[1]} C) and both passive corners (res and cap both low or both high), 32
+        corners, with tt for reference. A corner name reads process, supply, temperature and
+        passives (`fs_1v95_hot_caphigh`).""") + paragraph("""
+        Every figure is from the schematic netlists, default body option, no mismatch. A figure
+        of bench B at corner C comes from `signoff sim build/design/crossings/crossings.toml B
+        --corner C --samples 0`, run in build/design/crossings/runs/B/C. The rows missed are
+        those that signoff sim reported as missed or not measured for these figures at that
+        corner, whatever corners the row itself names. Stretch rows are left out. A dash is a
+        run that gave no figure.""") + ["## Figures", ""])
+    miss_lines = [f"- {row}: {', '.join(corners)}" for row, corners in sorted(misses.items())]
+    sets_head = (["", "## The kit's other model set", ""] + paragraph("""
+        signoff simulates the combined models. The `.lib` call of
+        libs.tech/ngspice/sky130.lib.spice loads the other set, whose fs and sf corners differ
+        most from the combined ones. For each skewed process at both supply and temperature
+        ends, with typical passives, the boot_block and function decks that signoff sim wrote
+        (build/design/crossings/runs/B/C/spec/B/*/run.sp) were rerun by ngspice with that
+        `.lib` call in place of the combined models, in build/design/crossings/runs/B_lib/C.
+        The function figure of those runs is `scripts/function.py --skip 5e-6` on their output.
+        The combined runs are judged by signoff sim (their misses are listed above), and the
+        `.lib` runs are not judged at all."""))
+    tail = [""] + paragraph(f"""
+        The result files of these tables hold {seconds / 3600:.1f} h of simulation, one ngspice
+        thread a case. `make crossings` runs at most four cases at a time and skips every case
+        whose result file (build/design/crossings/results) is there, so delete those files to
+        run the cases again.""")
+    if notes:
+        tail += ["Runs without a figure:", ""] + notes
+    return (head + lines + ["", "## Worst of each figure", ""] + worst
+            + ["", "## Rows missed", ""] + (miss_lines or ["None."]) + sets_head + sets + tail)
 
 
 def convergence_table(workers):

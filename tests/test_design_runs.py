@@ -35,15 +35,80 @@ def test_unknown_option_fails(tmp_path):
         design_runs.write_config(tmp_path, "triple")
 
 
+# crossings
+
+def test_crossings_cover_every_combination_once():
+    corners = design_runs.crossing_corners()
+    assert len(corners) == 32
+    keys = {(c["process"], c["vdd"], c["temp"], c["rescap"]) for c in corners.values()}
+    assert len(keys) == 32
+    assert {c["process"] for c in corners.values()} == {"ss", "ff", "sf", "fs"}
+    assert corners["fs_1v95_hot_caphigh"] == dict(process="fs", vdd=1.95, temp=125,
+                                                  rescap="high")
+    assert corners["sf_1v5_cold_caplow"] == dict(process="sf", vdd=1.5, temp=-40, rescap="low")
+
+
+def test_model_set_corners_are_the_skewed_processes():
+    corners = design_runs.model_set_corners()
+    assert len(corners) == 8
+    assert {c["process"] for c in corners.values()} == {"fs", "sf"}
+    assert all(c["rescap"] is None for c in corners.values())
+    assert set(corners).isdisjoint(design_runs.crossing_corners())
+
+
 def test_crossings_add_corners(tmp_path):
     base = (ROOT / "signoff/swath.toml").read_text()
-    config = design_runs.write_config(tmp_path, corners=design_runs.CROSSINGS).read_text()
-    for name in design_runs.CROSSINGS:
+    corners = {**design_runs.crossing_corners(), **design_runs.model_set_corners()}
+    config = design_runs.write_config(tmp_path, corners=corners).read_text()
+    for name in corners:
         assert config.count(f'name = "{name}"') == 1
-    assert config.count("[[corner]]") - base.count("[[corner]]") == sum(
-        f'name = "{name}"' not in base for name in design_runs.CROSSINGS)
-    block = config.split('name = "ss_cold_caplow"')[1].split("[[corner]]")[0]
+    assert config.count("[[corner]]") - base.count("[[corner]]") == 40
+    block = config.split('name = "ss_1v5_cold_caplow"')[1].split("[[corner]]")[0]
     assert 'process = "ss"' in block and 'cap = "low"' in block and 'res = "low"' in block
+    block = config.split('name = "fs_1v95_hot"')[1].split("[[corner]]")[0]
+    assert "temp = 125" in block and "vdd = 1.95" in block and "cap" not in block
+
+
+# the kit's other model set
+
+SIGNOFF_DECK = """* run at fs, 1.95 V, 125 C
+.param MC_MM_SWITCH=0
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/fs.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
+.option seed=1 num_threads=1 reltol=1e-4
+.temp 125
+.include cells.spice
+Vsup vdd 0 {vdd}
+.end
+"""
+
+
+def test_model_set_deck_swaps_the_models():
+    deck = design_runs.model_set_deck(SIGNOFF_DECK, "fs", "low").splitlines()
+    assert not any("libs.tech/combined" in line for line in deck)
+    start = deck.index(f".lib {design_runs.KIT_LIBRARY} fs")
+    assert start == 2
+    assert deck[start + 1].endswith("/ngspice/r+c/res_low__cap_low.spice")
+    assert deck[start + 2].endswith("/ngspice/r+c/res_low__cap_low__lin.spice")
+    assert ".temp 125" in deck and "Vsup vdd 0 {vdd}" in deck
+
+
+def test_model_set_deck_with_typical_passives():
+    deck = design_runs.model_set_deck(SIGNOFF_DECK, "sf")
+    assert f".lib {design_runs.KIT_LIBRARY} sf" in deck
+    assert "r+c" not in deck
+
+
+def test_model_set_deck_needs_combined_models():
+    with pytest.raises(Error, match="no include of the combined"):
+        design_runs.model_set_deck("* deck\n.include cells.spice\n.end\n", "fs")
+
+
+def test_relative_includes_become_absolute(tmp_path):
+    text = design_runs.absolute_includes(SIGNOFF_DECK, tmp_path)
+    assert f".include {tmp_path / 'cells.spice'}" in text
+    assert ".include /opt/pdk/sky130A/libs.tech/combined/corners/fs.spice" in text
 
 
 # convergence variant
@@ -105,15 +170,28 @@ def test_tight_config_leaves_the_product_alone(tmp_path):
 # results
 
 def test_figures_and_missed_rows():
-    log = ("hold_err_mv = 9.11433E-14\n# vn_uv = 3\nvn_uv = 104.297\nk = .85\nname = x\n")
+    log = ("hold_err_mv = 9.11433E-14\n# vn_uv = 3\nvn_uv = 104.297\nk = .85\nname = x\n"
+           "vgd_step_v          =  1.137878e+00 at=  2.100500e-06\n"
+           "t_hold              =  2.201e-06 from=  2.199e-06 to=  2.4e-06\n"
+           "tau = 3 ns\n")
     assert design_runs.figures_of(log) == {"hold_err_mv": 9.11433e-14, "vn_uv": 104.297,
-                                           "k": 0.85}
+                                           "k": 0.85, "vgd_step_v": 1.137878,
+                                           "t_hold": 2.201e-06}
     output = ("sfdr x: sfdr_db=60.1\n"
               "row sfdr, missed on the schematic: 60.1 dB (at least 66) at x\n"
               "row sfdr_tt_stretch, missed on the schematic: 60.1 dB (at least 74) at x\n"
               "row settle, met on the schematic: 0.1 mV (at most 1) at x\n"
               "row stress, not measured: 1 of 1 runs gave no value\n")
     assert design_runs.missed_rows(output, {"sfdr_tt_stretch"}) == ["sfdr", "stress"]
+
+
+def test_summary_line_figures():
+    line = ("hold_step tt hold_ns=10: down_ref_step=0.99981, hold_err_mv=9.1143e-14, "
+            "jfwd_max=-0.02")
+    assert design_runs.summary_figures(line) == {"down_ref_step": 0.99981,
+                                                 "hold_err_mv": 9.1143e-14, "jfwd_max": -0.02}
+    failed = "hold_step tt hold_ns=10: ngspice: Error:  down_ref_at equals what?."
+    assert design_runs.summary_figures(failed) == {}
 
 
 def test_stretch_rows_come_from_the_locked_file():
