@@ -615,6 +615,7 @@ def main(argv):
     for name, value in figures:
         print(f"{name} = {value:.4f}")
 
+
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
