@@ -7,11 +7,11 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk 0 PULSE(0 {vdd} 100n 0.5n 0.5n 199.5n 500n)
 
-* bootstrap gate drive load
-Cl_track track vss 30f
-Cl_track_b track_b vss 30f
-Cl_hold hold vss 30f
-Cl_hold_b hold_b vss 30f
+* gate loads of the two bootstraps
+Cl_track track vss 6f
+Cl_track_b track_b vss 16f
+Cl_hold hold vss 6f
+Cl_hold_b hold_b vss 3f
 
 .control
 set num_threads=1
