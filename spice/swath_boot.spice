@@ -2,57 +2,78 @@
 .subckt swath_boot vin gate bottom track track_b hold hold_b vdd vss
 
 * flying capacitor
-* Cb sets k = Cb/(Cb+Ctop), 0.78 to 0.88 over the corners. Raised for VGS at ss_cold with low
-* capacitors; k*vdd plus the ff_hot step lag is then 1.69 V with high capacitors, against 1.90 V.
-XCb top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Cb sets k = Cb/(Cb+Ctop), which must stay at or below 0.88 for the step lag at 1.95 V.
+XCb top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * latch on the plates of Cb (latch high = switch off)
-XMlp latch fast top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* long, so that the track_b kick wins over it at the falling edge
-XMln latch fast bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfp fast latch top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* low VT and strong, so that the latch trips low and the kick wins with 1.25 V between the plates at ss_cold
-* (VT 0.70 V against 0.82 V for nfet_01v8 at ss_cold, tables/gm_id.md)
-XMfn fast latch bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlp latch fast top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, finishes the flip at the sampling edge
+XMln latch fast bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, off once the kick has pulled fast to the bottom plate
+XMfp fast latch top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the kick wins and fast moves kick little in track
+XMfn fast latch bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low VT, regenerates on 1.25 V between the plates at ss_cold
 
-* set at track start, cascoded because the latch reaches the top plate while track is low
-XMoncas latch vdd latch_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMon latch_mid track bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* turn-off kick
+* track sees one inverter gate here. kick follows track and pulls fast down at the sampling edge,
+* which opens XMinp and lets XMlp flip the latch. At track start it rises after the set pulse,
+* because track rises after track_b falls, and carries fast up towards the top plate, so XMlp
+* stops draining Cb into the set device.
+XMtrack_n track_local_b track vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMtrack_p track_local_b track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ moderate edge, against a Miller bump on kick
+XMkick_n kick track_local_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ kick fall of about 0.15 ns
+XMkick_early kick track_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the fall with track_b, so XMkick_p turns off into a falling kick
+XMkick_p kick track_local_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, holds kick at vdd while fast follows the rising plates
+XCdn fast kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* reset at the falling edge by opposite kicks from track_b and track
-* Both plates float at the falling edge, so the latch is tipped through capacitors, which put no boosted voltage across a gate. Equal and opposite kicks inject no net charge into the floating plates, which would otherwise lift the bottom plate and the gate while the switch opens.
-XCoff latch track_b sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCon fast track sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* set pulse
+* set = NOR(track_b, set_delay) is high from the track_b falling edge until set_delay has risen
+* through a starved switch, and is low for the rest of track. The slow input is on the outer
+* PMOS, so that the stack node is never left floating at vdd when track_b rises.
+XMdelay_starve delay_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the pulse length, about 8 ns at tt
+XMdelay_p set_delay track_b delay_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCdelay_mid delay_mid vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XMdelay_n set_delay track_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCdelay set_delay vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMset_pa set_stack set_delay vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMset_pb set track_b set_stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMset_na set track_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMset_nb set set_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* latch set, cascoded because the latch reaches the top plate in hold
+XMoncas latch vdd latch_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wins over XMlp at sf, 1.5 V
+XMon latch_mid set bottom vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * bottom plate to vss, so the gate charge dumped into it at turn-off lifts it less
-XCbg bottom vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCbg bottom vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* Gate to bottom plate, so that the falling latch cannot kick the gate below vss at track start. It holds k*VDD in track whatever the input, so it costs boost but no linearity.
-XCgb gate bottom sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* gate to bottom plate, so the gate follows the bottom plate as it rises at track start
+XCgb gate bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * gate driver
-* The rise is slowed by a long PMOS in series, gated from the bottom plate, so that its gate area does not load the latch. The fall to the bottom plate is direct.
-XMtop drive latch top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMres gate bottom drive top sky130_fd_pr__pfet_01v8 w=0.42 l=2.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* small, because its channel charge kicks the gate below vss when it turns off at track start
-XMgb gate latch bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The rise is slowed by two long PMOS in series, gated from the bottom plate, for the gate to
+* hold node voltage at track start. The fall to the bottom plate is direct.
+XMtop drive latch top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMres_a drive_mid bottom drive top sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two halves, each holds half of top to gate at track start
+XMres_b gate bottom drive_mid top sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgb gate latch bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges XCgb too, gate fall below 1 ns at ss_cold
 
-* input to bottom plate in track
-* Gated from the fast latch node, so that it opens at the start of the turn-off kick, before the switch gate falls. The charge the kick puts on the plates then cannot reach the input while the switch still conducts. Weak for the same reason.
-XMinp vin fast bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* input to bottom plate in track, gated from fast so that it opens before the gate falls
+XMinp vin fast bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom plate follows a full-scale step
 
 * precharge in hold
-* The series device on hold_b keeps the top plate from being pulled up to vdd in the non-overlap, which would lift the floating bottom plate and the gate above the held sample.
-* XMpre is gated from the fast latch node, not from the slow switch gate, so that it turns off as soon as the top plate starts to rise.
-XMpre top fast precharge top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* small, because its kick lifts the floating top plate above vdd when hold_b rises; Cb has 300 ns to charge
-XMpreh precharge hold_b vdd precharge sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* slow, because the plates fall with it and kick track and track_b through XCon and XCoff
-XMbot bottom hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pre_g follows the top plate in track through XMpgp, so XMpreh stays off as fast falls at the
+* sampling edge. It is lifted to vdd - VT as hold ends, and pulled towards the bottom plate, never
+* below it, once hold rises, so XMpreh never faces the boosted top plate from a ground rail.
+XMpre top fast precharge top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpreh precharge pre_g vdd top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpgp pre_g latch top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpgu vdd hold_b pre_up vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpgucas pre_g vdd pre_up vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold_b falls while pre_g is still at the top plate
+XMpgcas pre_g vdd pre_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpgd pre_mid hold bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbot bottom hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow, so the plates and fast fall gently
 
-* latch held off through hold, cascoded against the boosted fast node
-XMfcas fast vdd fast_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfoff fast_mid hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* fast held to vss through hold, cascoded against the boosted fast node
+XMfcas fast vdd fast_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfoff fast_mid hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire and plate loads
 Cw_top top vss 3f
@@ -60,6 +81,10 @@ Cw_gate gate vss 2f
 Cw_bottom bottom vss 3f
 Cw_latch latch vss 1f
 Cw_fast fast vss 1f
+Cw_kick kick vss 1f
 Cw_drive drive vss 0.5f
+Cw_drive_mid drive_mid vss 0.5f
 Cw_latch_mid latch_mid vss 0.5f
+Cw_pre_g pre_g vss 0.5f
+Cw_set set vss 1f
 .ends swath_boot

@@ -37,10 +37,7 @@ XMhold_drive_p hold_drive hold_phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.
 XMhold_drive_cap vdd hold_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMhold_out_n hold hold_drive vss vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMhold_out_p hold hold_drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
-* hold_b is taken from hold, and falls slowly, so that the bootstrap's precharge PMOS turns on
-* later than hold starts to pull the bottom plate, and with it the boosted top plate, down. At
-* ff, 1.95 V, -40 C this is not yet late enough (stress bench).
-XMhold_b_out_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhold_b_out_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as track_b_out_n
 XMhold_b_out_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
 * non-overlap delays
