@@ -102,33 +102,45 @@ def poly_contact(canvas, x, y):
 
 # transistors
 
-def mos(canvas, x, y, w, l, kind):
-    """One finger with its gate at x, diffusion from y to y + w, source left and drain right.
+def fingers(canvas, x, y, w, lengths, kind):
+    """Gates in a row on one diffusion from x, with a contacted source or drain between each two.
 
-    kind is nfet, nfet_lvt or pfet; the n-well of a pfet is drawn by the caller. Returns the
-    met1 terminals s, g (above the diffusion) and d.
+    kind is nfet, nfet_lvt or pfet; the n-well of a pfet is drawn by the caller. Returns the met1
+    terminals of the diffusions (one more than the gates) and of the gates, above the diffusion.
+    Every other gate contact sits higher, because two contacts side by side break the poly, li
+    and npc spacing at the contacted pitch.
     """
-    left, right = x - l / 2, x + l / 2
-    canvas.box("diff", left - SD, y, right + SD, y + w)
+    right = x + 2 * SD + sum(lengths) + 0.28 * (len(lengths) - 1)
+    canvas.box("diff", x, y, right, y + w)
     implant = "psdm" if kind == "pfet" else "nsdm"
-    canvas.box(implant, left - SD - 0.125, y - 0.125, right + SD + 0.125, y + w + 0.125)
+    canvas.box(implant, x - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
     if kind == "nfet_lvt":
-        canvas.box("lvtn", left - SD - 0.125, y - 0.18, right + SD + 0.125, y + w + 0.18)
+        canvas.box("lvtn", x - 0.125, y - 0.18, right + 0.125, y + w + 0.18)
 
-    # gate, with its contact 0.26 um clear of the diffusion
-    yc = y + w + 0.345
-    canvas.box("poly", left, y - 0.13, right, yc)
-    g = poly_contact(canvas, x, yc)
-    if l > 0.27:
-        canvas.box("poly", left, yc - 0.165, right, yc + 0.165)
+    gates, centres = [], [x + SD - 0.14]
+    left = x + SD
+    for index, l in enumerate(lengths):
+        yc = y + w + 0.345 + 0.66 * (index % 2)
+        canvas.box("poly", left, y - 0.13, left + l, yc)
+        gates.append(poly_contact(canvas, left + l / 2, yc))
+        if l > 0.27:
+            canvas.box("poly", left, yc - 0.165, left + l, yc + 0.165)
+        centres.append(left + l + 0.14)
+        left += l + 0.28
 
-    terminals = {"g": g}
-    for name, xc in (("s", left - 0.055 - 0.085), ("d", right + 0.055 + 0.085)):
+    diffusions = []
+    for xc in centres:
         contact_column(canvas, xc, y + 0.08, y + w - 0.08, 0.17, 0.34, "licon")
         canvas.box("li", xc - 0.085, y, xc + 0.085, y + w)
         li_to_met1(canvas, xc, y, y + w)
-        terminals[name] = Terminal(xc - 0.115, y, xc + 0.115, y + w)
-    return terminals
+        diffusions.append(Terminal(xc - 0.115, y, xc + 0.115, y + w))
+    return diffusions, gates
+
+
+def mos(canvas, x, y, w, l, kind):
+    """One finger with its gate centred at x: met1 terminals s (left), g and d (right)."""
+    (s, d), (g,) = fingers(canvas, x - l / 2 - SD, y, w, [l], kind)
+    return {"s": s, "g": g, "d": d}
 
 
 # taps and wells
@@ -204,74 +216,141 @@ def mim(canvas, x0, y0, w, l, margin=0.14):
 
 # bootstrap devices: model, w, l, drain, gate, source (nfet bodies on vss, pfet bodies by well)
 BOOT = {
-    "Mlp": ("pfet", 0.42, 0.15, "latch", "fast", "top"),
-    "Mfp": ("pfet", 0.42, 0.15, "fast", "latch", "top"),
-    "Mtop": ("pfet", 0.42, 0.15, "drive", "latch", "top"),
-    "Mres": ("pfet", 0.42, 2.6, "gate", "bottom", "drive"),
-    "Mpre": ("pfet", 0.42, 0.15, "top", "fast", "precharge"),
-    "Mpreh": ("pfet", 0.42, 0.15, "precharge", "hold_b", "vdd"),
-    "Mln": ("nfet", 0.42, 0.5, "latch", "fast", "bottom"),
+    # latch
+    "Mlp": ("pfet", 1, 0.15, "latch", "fast", "top"),
+    "Mln": ("nfet", 0.42, 0.15, "latch", "fast", "bottom"),
+    "Mfp": ("pfet", 0.42, 0.5, "fast", "latch", "top"),
     "Mfn": ("nfet_lvt", 1, 0.15, "fast", "latch", "bottom"),
-    "Moncas": ("nfet", 0.42, 0.15, "latch", "vdd", "latch_mid"),
-    "Mon": ("nfet", 0.42, 0.15, "latch_mid", "track", "bottom"),
-    "Mgb": ("nfet", 0.5, 0.15, "gate", "latch", "bottom"),
-    "Minp": ("nfet", 0.42, 1, "vin", "fast", "bottom"),
+
+    # kick driver
+    "Mtrack_n": ("nfet", 0.5, 0.15, "track_local_b", "track", "vss"),
+    "Mtrack_p": ("pfet", 1, 0.15, "track_local_b", "track", "vdd"),
+    "Mkick_n": ("nfet", 1.5, 0.15, "kick", "track_local_b", "vss"),
+    "Mkick_early": ("nfet", 1, 0.15, "kick", "track_b", "vss"),
+    "Mkick_p": ("pfet", 3, 0.15, "kick", "track_local_b", "vdd"),
+
+    # set pulse
+    "Mdelay_starve": ("pfet", 0.42, 6, "delay_mid", "vss", "vdd"),
+    "Mdelay_p": ("pfet", 0.42, 0.15, "set_delay", "track_b", "delay_mid"),
+    "Mdelay_n": ("nfet", 0.42, 0.15, "set_delay", "track_b", "vss"),
+    "Mset_pa": ("pfet", 3, 0.15, "set_stack", "set_delay", "vdd"),
+    "Mset_pb": ("pfet", 3, 0.15, "set", "track_b", "set_stack"),
+    "Mset_na": ("nfet", 0.42, 0.15, "set", "track_b", "vss"),
+    "Mset_nb": ("nfet", 0.42, 0.15, "set", "set_delay", "vss"),
+    "Moncas": ("nfet", 3, 0.15, "latch", "vdd", "latch_mid"),
+    "Mon": ("nfet", 3, 0.15, "latch_mid", "set", "bottom"),
+
+    # gate driver and input
+    "Mtop": ("pfet", 0.42, 0.15, "drive", "latch", "top"),
+    "Mres_a": ("pfet", 0.42, 1.3, "drive_mid", "bottom", "drive"),
+    "Mres_b": ("pfet", 0.42, 1.3, "gate", "bottom", "drive_mid"),
+    "Mgb": ("nfet", 1, 0.15, "gate", "latch", "bottom"),
+    "Minp": ("nfet", 1, 0.15, "vin", "fast", "bottom"),
+
+    # precharge and hold
+    "Mpre": ("pfet", 0.42, 0.15, "top", "fast", "precharge"),
+    "Mpreh": ("pfet", 0.42, 0.15, "precharge", "pre_g", "vdd"),
+    "Mpgp": ("pfet", 0.42, 0.15, "pre_g", "latch", "top"),
+    "Mpgu": ("nfet", 0.42, 0.15, "vdd", "hold_b", "pre_up"),
+    "Mpgucas": ("nfet", 0.42, 0.15, "pre_g", "vdd", "pre_up"),
+    "Mpgcas": ("nfet", 0.42, 0.15, "pre_g", "vdd", "pre_mid"),
+    "Mpgd": ("nfet", 0.42, 0.15, "pre_mid", "hold", "bottom"),
     "Mbot": ("nfet", 0.42, 0.5, "bottom", "hold", "vss"),
     "Mfcas": ("nfet", 0.42, 0.15, "fast", "vdd", "fast_mid"),
     "Mfoff": ("nfet", 0.42, 0.15, "fast_mid", "hold", "vss"),
+
     "switch": ("nfet", 1.2, 0.15, "vh", "gate", "vin"),
 }
 
-# Rows from the bottom. Each row has its source and drain tracks below it and its gate tracks
-# above it, nearest first. "<" puts a device's drain on the left, "|" starts another n-well, and
-# ptap:NET or ntap:NET is a tap on NET.
+# Rows from the bottom: name, start from BOOT_X, elements, then the source and drain tracks below
+# the row and the gate tracks above it, nearest first. "A+B" puts devices on one diffusion, and a
+# name given twice is two fingers of half the width. "<" turns an element round, "|" starts
+# another n-well, "^NET" leaves a gap for a riser of NET, and ptap:NET or ntap:NET is a tap.
 ROWS = [
-    ("n", ["switch<", "Mbot", "Mfoff", "ptap:vss", "Mon", "Mgb", "Minp", "Moncas", "Mfcas", "Mln",
-           "Mfn", "ptap:vss"],
-     ["latch", "latch_mid", "fast", "bottom", "track", "fast_mid", "gate", "vin", "vss"],
-     ["gate", "vdd", "track_b", "latch", "hold", "fast", "track"]),
-    ("p", ["ntap:precharge", "Mpreh", "|", "ntap:top", "Mres", "Mtop", "Mpre", "Mlp", "Mfp"],
-     ["top", "latch", "drive", "fast", "precharge", "gate", "vdd"],
-     ["latch", "bottom", "fast", "hold_b"]),
+    ("l", 0,
+     ["ptap:vss", "Mdelay_n+Mset_na+Mset_nb", "^set_delay", "Mtrack_n", "^track_local_b",
+      "Mkick_n", "Mkick_early", "|", "ntap:vdd", "Mtrack_p", "Mkick_p+Mkick_p+Mset_pa+Mset_pb+Mset_pb+Mset_pa",
+      "Mdelay_starve+Mdelay_p"],
+     ["track_local_b", "kick", "set", "set_delay", "delay_mid", "vdd", "vss"],
+     ["track_local_b", "set_delay", "track", "track_b", "vss"]),
+    ("n", 0,
+     ["switch<", "Minp+Mgb", "^gate", "Mln", "Mfn", "Mon+Moncas+Moncas+Mon",
+      "Mfcas+Mfoff+Mbot+Mpgd+Mpgcas+Mpgucas+Mpgu", "ptap:vss"],
+     ["vin", "gate", "bottom", "latch", "fast", "pre_g", "vss", "vdd"],
+     ["gate", "latch", "fast", "set", "vdd", "hold", "hold_b"]),
+    ("p", 6.5,
+     ["ntap:top", "Mres_b+Mres_a+Mtop+Mpgp", "Mlp", "Mfp+Mpre+Mpreh"],
+     ["top", "pre_g", "latch", "fast", "vdd", "gate"],
+     ["bottom", "latch", "fast", "pre_g"]),
 ]
 
 # Nets whose tracks run to the axis, and the spine lines there from the axis outwards. The lines
-# enter at the bottom edge and stop at their last track, and vdd sits between track and track_b,
-# because coupling and load on those two clocks upset the turn-off kicks at ss_cold.
-AXIS_NETS = ["hold", "track", "vdd", "track_b", "hold_b"]
+# enter at the bottom edge and stop at their last track.
+AXIS_NETS = ["track", "vdd", "track_b", "hold", "hold_b"]
 SPINE_PITCH = 0.9
-RISERS = ["gate", "latch", "bottom", "fast", "track"]
-# tracks that stop at their riser instead of running to the axis, to keep clock load down
-LOCAL = [("n", "below", "track")]
+RISERS = ["set", "pre_g", "latch", "bottom", "fast"]
 
 PITCH = 0.42
 GAP = 0.4
+SLOT = 0.1
 WELL_GAP = 1.63
+NP_GAP = 0.65
+
+
+def chain(element):
+    """Model, finger width, gate lengths, diffusion nets and gate nets of one row element."""
+    names = element.rstrip("<").split("+")
+    models = {BOOT[name][0] for name in names}
+    widths = {BOOT[name][1] / names.count(name) for name in names}
+    assert len(models) == 1 and len(widths) == 1, element
+    ends = [(BOOT[name][3], BOOT[name][5]) for name in names]
+    if len(names) == 1:
+        nets = [ends[0][1], ends[0][0]]
+    else:
+        shared = [net for net in ends[0] if net in ends[1]][0]
+        nets = [ends[0][1] if shared == ends[0][0] else ends[0][0], shared]
+        for drain, source in ends[1:]:
+            assert nets[-1] in (drain, source), element
+            nets.append(source if nets[-1] == drain else drain)
+    gates = [BOOT[name][4] for name in names]
+    lengths = [BOOT[name][2] for name in names]
+    if element.endswith("<"):
+        nets, gates, lengths = nets[::-1], gates[::-1], lengths[::-1]
+    return models.pop(), widths.pop(), lengths, nets, gates
 
 
 def element_size(element):
     """Width and height above the row of one row element."""
     if element == "|":
-        return WELL_GAP - GAP, 0
+        return 0, 0
+    if element.startswith("^"):
+        return SLOT, 0
     if ":" in element:
         return 0.41, 0.5
-    model, w, l, *_ = BOOT[element.rstrip("<")]
+    _, w, lengths, _, _ = chain(element)
+    width = 2 * SD + sum(lengths) + 0.28 * (len(lengths) - 1)
     if element.startswith("switch"):
-        return l + 2 * SD + 1.62, w + 1.36
-    return l + 2 * SD, w + 0.53
+        return width + 1.62, w + 1.36
+    return width, w + 0.53 + (0.66 if len(lengths) > 1 else 0)
 
 
-def draw_row(canvas, x, y, elements):
-    """Places one row from (x, y) and returns its terminals as (net, terminal, side)."""
-    terminals = []
+def draw_row(canvas, x, y, elements, below):
+    """Places one row from (x, y). Returns its terminals as (net, terminal, side), its riser
+    slots as (net, x) and its right end."""
+    terminals, slots = [], []
     wells = [[]]
     previous = None
+    in_well = False
     for element in elements:
-        width, height = element_size(element)
         if element == "|":
+            x += (WELL_GAP if in_well else NP_GAP) - GAP
             wells.append([])
-            x += width
             previous = None
+            continue
+        width, height = element_size(element)
+        if element.startswith("^"):
+            slots.append((element[1:], x + width / 2))
+            x += width + GAP
             continue
         if ":" in element:
             kind, net = element.split(":")
@@ -280,17 +359,24 @@ def draw_row(canvas, x, y, elements):
             body = (x, x + width, height)
             in_well = kind == "ntap"
         else:
-            name = element.rstrip("<")
-            model, w, l, drain, gate, source = BOOT[name]
-            left_net, right_net = (drain, source) if element.endswith("<") else (source, drain)
-            x_diff = x + 0.81 if name == "switch" else x
-            device = mos(canvas, x_diff + SD + l / 2, y, w, l, model)
-            terminals += [(left_net, device["s"], "below"), (right_net, device["d"], "below"),
-                          (gate, device["g"], "above")]
+            model, w, lengths, nets, gates = chain(element)
+            switch = element.startswith("switch")
+            x_diff = x + 0.81 if switch else x
+            diffusions, contacts = fingers(canvas, x_diff, y, w, lengths, model)
+            terminals += [(net, terminal, "below") for net, terminal in zip(nets, diffusions)]
+            terminals += [(net, terminal, "above") for net, terminal in zip(gates, contacts)]
+
+            # a second finger's inner node joins the first in met2 across the fingers
+            for net in {net for net in nets if nets.count(net) > 1 and net not in below}:
+                xs = [terminal.x for name, terminal in zip(nets, diffusions) if name == net]
+                for xc in xs:
+                    via1(canvas, xc, y + w / 2)
+                canvas.box("met2", min(xs) - 0.16, y + w / 2 - 0.13, max(xs) + 0.16, y + w / 2 + 0.13)
+
             implant = "psdm" if model == "pfet" else "nsdm"
-            body = (x_diff, x_diff + l + 2 * SD, w)
+            body = (x_diff, diffusions[-1].x + 0.15, w)
             in_well = model == "pfet"
-            if name == "switch":
+            if switch:
                 ring = guard_ring(canvas, x + 0.41, y - 0.4, x + width - 0.41, y + w + 0.95)
                 terminals.append(("vss", ring, "below"))
                 implant = "psdm"
@@ -306,14 +392,14 @@ def draw_row(canvas, x, y, elements):
         if well:
             canvas.box("nwell", well[0][0] - 0.18, y - 0.18, well[-1][1] + 0.18,
                        y + max(part[2] for part in well) + 0.18)
-    return terminals, x - GAP
+    return terminals, slots, x - GAP
 
 
 def row_places(y_start):
     """Row heights and band positions: {row: (y, below tracks {net: y}, above tracks {net: y})}."""
     places = {}
     y_track = y_start - PITCH
-    for name, elements, below, above in ROWS:
+    for name, _, elements, below, above in ROWS:
         # 0.2 um more between two bands, whose stubs come from opposite sides
         y = y_track + PITCH + 0.2 + 0.45 + (len(below) - 1) * PITCH
         below_y = {net: y - 0.45 - index * PITCH for index, net in enumerate(below)}
@@ -330,20 +416,24 @@ HOLD = (4.5, 0.5, 22.21)
 BOOT_X = 27.45
 RISER_PITCH = 0.5
 
-# bootstrap capacitors: capm corner from the column's left edge, w, l, capm net, met3 net,
-# and the rows of the tracks that their two plates reach. Cgb sits on the plate of Cb, yet its
-# capm keeps 1.48 um from that of Cb, because the KLayout deck spaces bottom plates (capm grown
-# by 0.14 um) 1.2 um apart even on one met3.
+# Capacitors: "rows" places the capm corner from BOOT_X, "column" from the capacitor column
+# beyond the risers. Then w, l, the capm net with the row and side of its track, the x of its pad
+# from the capm corner and the y of the met4 tab to it (None: level with the track, within the
+# plate), and the met3 net with the row and side of its track. Every pad keeps 1.34 um from
+# every capm, as Magic asks of unrelated met3, and two bottom plates keep 1.2 um apart in the
+# KLayout deck even on one net.
 CAPS = {
-    "Cb": (0, 12.68, 12, 12, "top", "bottom", ("p", "below"), ("p", "above")),
-    "Cgb": (10.5, 9.7, 1.5, 1.5, "gate", "bottom", ("p", "below"), None),
-    "Con": (0, 1.0, 2.5, 2.5, "fast", "track", ("n", "below"), ("n", "below")),
-    "Coff": (0, 8.0, 2.5, 2.5, "latch", "track_b", ("n", "above"), ("n", "above")),
-    "Cbg": (4.39, 0.5, 5, 5, "bottom", "vss", ("n", "below"), ("n", "below")),
+    "Cb": ("column", 0, 10.5, 14, 14, "top", ("p", "below"), -1.9, None, "bottom", ("p", "above")),
+    "Cbg": ("column", 0, 0.5, 8, 8, "bottom", ("n", "below"), -2.7, None, "vss", ("l", "below")),
+    "Cdn": ("column", 10, 4.5, 4, 4, "fast", ("n", "below"), -11.9, 9.5, "kick", ("l", "below")),
+    "Cgb": ("rows", 1.15, 19.5, 3, 3, "gate", ("p", "below"), 4.9, None, "bottom", ("p", "above")),
+    "Cdelay_mid": ("rows", 16.05, 0.5, 2, 2, "delay_mid", ("l", "below"), -1.9, None, "vss",
+                   ("l", "below")),
+    "Cdelay": ("rows", 16.05, 4.1, 3, 3, "set_delay", ("l", "above"), -1.9, None, "vss",
+               ("l", "above")),
 }
-# The top plate of Cbg leaves between Con and Coff at y = 4.3 um and turns down to its track in
-# a second column of pads, 0.8 um left of the others.
-CAP_TABS = {"Cbg": (4.3, -0.8)}
+# Cdn reaches its pad over Cbg, in the gap below Cb. Cdelay and Cdelay_mid sit over the set pulse
+# devices, whose tracks their vss plates shield.
 
 
 def stub(canvas, terminal, y, side):
@@ -359,96 +449,108 @@ def track(canvas, x0, x1, y):
     canvas.box("met2", x0, y - 0.13, x1, y + 0.13)
 
 
+def riser(canvas, x, ys):
+    canvas.box("met1", x - 0.115, min(ys) - 0.16, x + 0.115, max(ys) + 0.16)
+    for y in ys:
+        via1(canvas, x, y)
+
+
 def draw_half(canvas):
     """Spine, hold capacitor, switch, bootstrap and its capacitors of the p side."""
     places = row_places(Y_TRACKS)
+    bands = [(name, side) for name, *_ in ROWS for side in ("below", "above")]
+
+    def tracks(row, side):
+        return places[row][1 if side == "below" else 2]
+
+    extents = {}
+
+    def reach(key, x):
+        low, high = extents.get(key, (x, x))
+        extents[key] = (min(low, x), max(high, x))
 
     # rows and their stubs
-    extents = {}
     ends = []
-    for name, elements, _, _ in ROWS:
-        y, below, above = places[name]
-        terminals, end = draw_row(canvas, BOOT_X, y, elements)
+    slots = []
+    stubs = {}
+    for index, (name, start, elements, below, _) in enumerate(ROWS):
+        y = places[name][0]
+        terminals, row_slots, end = draw_row(canvas, BOOT_X + start, y, elements, below)
         ends.append(end)
         for net, terminal, side in terminals:
-            tracks = below if side == "below" else above
-            if net not in tracks:
+            if net not in tracks(name, side):
                 continue
-            stub(canvas, terminal, tracks[net], side)
-            key = (name, side, net)
-            low, high = extents.get(key, (terminal.x, terminal.x))
-            extents[key] = (min(low, terminal.x), max(high, terminal.x))
+            stub(canvas, terminal, tracks(name, side)[net], side)
+            reach((name, side, net), terminal.x)
+            stubs.setdefault((name, side, net), []).append(terminal.x)
+        slots += [(bands[max(0, 2 * index - 1):2 * index + 3], net, x) for net, x in row_slots]
         if name == "n":
             switch = {side: terminal for net, terminal, side in terminals if net == "vh"}
             vin = [terminal for net, terminal, _ in terminals if net == "vin"]
 
-    # risers, pads and the capacitor column
+    # two gates side by side on one net land on one track, so their via pads are joined
+    for (row, side, net), xs in stubs.items():
+        xs.sort()
+        y = tracks(row, side)[net]
+        for left, right in zip(xs, xs[1:]):
+            if right - left < 0.6:
+                canvas.box("met1", left, y - 0.13, right, y + 0.13)
+
+    # risers in the rows, joining the bands next to their gap, and beyond the rows
     riser_x = {net: max(ends) + 0.6 + index * RISER_PITCH for index, net in enumerate(RISERS)}
-    pad_x = riser_x[RISERS[-1]] + 1.6
-    column_x = pad_x + 1.9
+    risers = slots + [(bands, net, x) for net, x in riser_x.items()]
+    for near, net, x in risers:
+        keys = [(row, side, net) for row, side in near if net in tracks(row, side)]
+        riser(canvas, x, [tracks(row, side)[net] for row, side, _ in keys])
+        for key in keys:
+            reach(key, x)
 
-    def track_y(row, side, net):
-        return places[row][1 if side == "below" else 2][net]
-
-    reach = {}
-    for name, (dx, y0, w, l, top_net, bottom_net, top_row, bottom_row) in CAPS.items():
-        x0 = column_x + dx
+    # capacitors and their pads
+    column_x = riser_x[RISERS[-1]] + 3.5
+    right = 0
+    for name, (anchor, dx, y0, w, l, top, top_band, pad, y_tab, bottom, bottom_band) in CAPS.items():
+        x0 = (column_x if anchor == "column" else BOOT_X) + dx
         mim(canvas, x0, y0, w, l, margin=0.45)
+        right = max(right, x0 + w)
 
-        y_top = track_y(*top_row, top_net)
-        y_tab, shift = CAP_TABS.get(name, (y_top, 0))
-        x_pad = pad_x + shift
-        canvas.box("met4", x_pad - 0.165, y_tab - 0.2, x0 + 0.5, y_tab + 0.2)
-        canvas.box("met4", x_pad - 0.165, min(y_tab, y_top) - 0.165,
-                   x_pad + 0.165, max(y_tab, y_top) + 0.165)
+        y_top = tracks(*top_band)[top]
+        y_edge = min(max(y_top if y_tab is None else y_tab, y0 + 0.5), y0 + l - 0.5)
+        y_tab = y_edge if y_tab is None else y_tab
+        x_pad = x0 + pad
+        x_edge = x0 + 0.5 if pad < 0 else x0 + w - 0.5
+        canvas.box("met4", min(x_pad, x_edge) - 0.165, y_tab - 0.2, max(x_pad, x_edge) + 0.165,
+                   y_tab + 0.2)
+        canvas.box("met4", x_edge - 0.2, min(y_tab, y_edge), x_edge + 0.2, max(y_tab, y_edge))
+        canvas.box("met4", x_pad - 0.165, min(y_tab, y_top) - 0.165, x_pad + 0.165,
+                   max(y_tab, y_top) + 0.165)
         via3(canvas, x_pad, y_top)
         via2(canvas, x_pad, y_top)
-        reach[(*top_row, top_net)] = x_pad
-        if bottom_row:
-            y_bottom = track_y(*bottom_row, bottom_net)
-            canvas.box("met3", x0 - 0.45, min(y0, y_bottom - 0.25), x0 - 0.05,
-                       max(y0 + l, y_bottom + 0.25))
-            via2(canvas, x0 - 0.25, y_bottom)
-            reach[(*bottom_row, bottom_net)] = x0 - 0.25
+        reach((*top_band, top), x_pad)
 
-    # the plate of Cgb joins that of Cb
-    cb, cgb = CAPS["Cb"], CAPS["Cgb"]
-    canvas.box("met3", column_x + cgb[0] - 0.14, cgb[1], column_x + cgb[0] + cgb[2] + 0.14, cb[1])
+        y_bottom = tracks(*bottom_band)[bottom]
+        canvas.box("met3", x0 - 0.45, min(y0, y_bottom - 0.25), x0 - 0.05,
+                   max(y0 + l, y_bottom + 0.25))
+        via2(canvas, x0 - 0.25, y_bottom)
+        reach((*bottom_band, bottom), x0 - 0.25)
 
-    # tracks: to the axis, to their risers and to the capacitors
-    for name, _, below, above in ROWS:
-        for side, nets in (("below", below), ("above", above)):
-            for net in nets:
-                y = track_y(name, side, net)
-                low, high = extents.get((name, side, net), (None, None))
-                points = [x for x in (low, high) if x is not None]
-                if (net in AXIS_NETS or net == "vss") and (name, side, net) not in LOCAL:
-                    points.append(0)
-                if net in riser_x:
-                    points.append(riser_x[net])
-                    via1(canvas, riser_x[net], y)
-                if (name, side, net) in reach:
-                    points.append(reach[(name, side, net)])
-                track(canvas, min(points) - 0.16, max(points) + 0.16, y)
+    # tracks, to the axis for its nets and vss
+    for row, side in bands:
+        for net, y in tracks(row, side).items():
+            assert (row, side, net) in extents, (row, side, net)
+            low, high = extents[(row, side, net)]
+            if net in AXIS_NETS or net == "vss":
+                low = 0
+            track(canvas, low - 0.16, high + 0.16, y)
+            if net == "vss":
+                via2(canvas, 0, y)
 
-    for net, x in riser_x.items():
-        ys = [track_y(name, side, net) for name, _, below, above in ROWS
-              for side, nets in (("below", below), ("above", above)) if net in nets]
-        canvas.box("met1", x - 0.115, min(ys) - 0.16, x + 0.115, max(ys) + 0.16)
-
-    # spine, with the tracks of its nets and the vss sheet above it
-    height = CAPS["Cb"][1] + CAPS["Cb"][3] + 0.5
+    # spine
     for index, net in enumerate(AXIS_NETS):
         x = 0.45 + SPINE_PITCH * index
-        ys = [track_y(name, side, net) for name, _, below, above in ROWS
-              for side, nets in (("below", below), ("above", above))
-              if net in nets and (name, side, net) not in LOCAL]
+        ys = [tracks(row, side)[net] for row, side in bands if net in tracks(row, side)]
         canvas.box("met1", x - 0.15, 0, x + 0.15, max(ys) + 0.16)
         for y in ys:
             via1(canvas, x, y)
-    for name, _, below, _ in ROWS:
-        if "vss" in below:
-            via2(canvas, 0, track_y(name, "below", "vss"))
 
     # hold capacitor, its plate running on to the axis as the vss sheet
     x0, y0, size = HOLD
@@ -461,11 +563,15 @@ def draw_half(canvas):
     via3(canvas, drain.x, drain.y)
     canvas.box("met4", x0 + size - 0.5, drain.y - 0.2, drain.x + 0.165, drain.y + 0.2)
 
+    top_track = max(y for row, side in bands for y in tracks(row, side).values())
     return {
-        "vin": (vin[0].x, track_y("n", "below", "vin")),
+        "vin": (vin[0].x, tracks("n", "below")["vin"]),
         "vh": (x0 + size / 2, y0 + size / 2),
-        "height": height,
-        "width": column_x + CAPS["Cb"][0] + CAPS["Cb"][2] + 0.5,
+        "height": max(top_track + 0.5, max(cap[2] + cap[4] for cap in CAPS.values()) + 0.5),
+        "width": right + 0.5,
+        "places": places,
+        "ends": ends,
+        "column": column_x,
     }
 
 
