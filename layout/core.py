@@ -265,30 +265,39 @@ BOOT = {
 # Rows from the bottom: name, start from BOOT_X, elements, then the source and drain tracks below
 # the row and the gate tracks above it, nearest first. "A+B" puts devices on one diffusion, and a
 # name given twice is two fingers of half the width. "<" turns an element round, "|" starts
-# another n-well, "^NET" leaves a gap for a riser of NET, and ptap:NET or ntap:NET is a tap.
+# another n-well, "^NET" leaves a gap for a riser of NET between the row's two bands, "^NET+" one
+# that goes on to the band below the next row, and ptap:NET or ntap:NET is a tap.
 ROWS = [
     ("l", 0,
-     ["ptap:vss", "Mdelay_n+Mset_na+Mset_nb", "^set_delay", "Mtrack_n", "^track_local_b",
-      "Mkick_n", "Mkick_early", "|", "ntap:vdd", "Mtrack_p", "Mkick_p+Mkick_p+Mset_pa+Mset_pb+Mset_pb+Mset_pa",
-      "Mdelay_starve+Mdelay_p"],
-     ["track_local_b", "kick", "set", "set_delay", "delay_mid", "vdd", "vss"],
-     ["track_local_b", "set_delay", "track", "track_b", "vss"]),
+     ["ptap:vss", "Mtrack_n", "^track_local_b", "Mkick_n", "Mkick_early", "^set_delay",
+      "Mdelay_n+Mset_na+Mset_nb", "^set+", "|", "ntap:vdd",
+      "Mset_pa+Mset_pb+Mset_pb+Mset_pa+Mkick_p+Mkick_p", "Mtrack_p", "Mdelay_p+Mdelay_starve"],
+     ["track_local_b", "set_delay", "delay_mid", "set", "vdd", "kick", "vss"],
+     ["track_local_b", "track", "set_delay", "vss", "track_b"]),
     ("n", 0,
-     ["switch<", "Minp+Mgb", "^gate", "Mln", "Mfn", "Mon+Moncas+Moncas+Mon",
+     ["switch<", "Minp+Mgb", "^gate+", "Mln", "^latch", "Mfn", "^fast", "^set", "Mon+Moncas+Moncas+Mon",
       "Mfcas+Mfoff+Mbot+Mpgd+Mpgcas+Mpgucas+Mpgu", "ptap:vss"],
-     ["vin", "gate", "bottom", "latch", "fast", "pre_g", "vss", "vdd"],
-     ["gate", "latch", "fast", "set", "vdd", "hold", "hold_b"]),
+     ["vin", "gate", "latch", "bottom", "fast", "pre_g", "vss", "vdd", "set"],
+     ["gate", "latch", "set", "fast", "vdd", "hold", "hold_b"]),
     ("p", 6.5,
      ["ntap:top", "Mres_b+Mres_a+Mtop+Mpgp", "Mlp", "Mfp+Mpre+Mpreh"],
-     ["top", "pre_g", "latch", "fast", "vdd", "gate"],
-     ["bottom", "latch", "fast", "pre_g"]),
+     ["pre_g", "latch", "top", "fast", "vdd", "gate"],
+     ["latch", "bottom", "fast", "pre_g"]),
 ]
 
 # Nets whose tracks run to the axis, and the spine lines there from the axis outwards. The lines
 # enter at the bottom edge and stop at their last track.
 AXIS_NETS = ["track", "vdd", "track_b", "hold", "hold_b"]
 SPINE_PITCH = 0.9
-RISERS = ["set", "pre_g", "latch", "bottom", "fast"]
+# Risers beyond the rows, from the rows outwards, with the bands that they join. Every riser is
+# just clear of the rows that it passes. fast comes first and latch and fast stay apart here and
+# in every band, because load on fast and coupling to latch both weaken the kick at track start.
+RISERS = {
+    "fast": ["n.above", "p.below", "p.above"],
+    "bottom": ["n.below", "p.above"],
+    "latch": ["n.above", "p.below", "p.above"],
+    "pre_g": ["n.below", "p.below", "p.above"],
+}
 
 PITCH = 0.42
 GAP = 0.4
@@ -349,7 +358,7 @@ def draw_row(canvas, x, y, elements, below):
             continue
         width, height = element_size(element)
         if element.startswith("^"):
-            slots.append((element[1:], x + width / 2))
+            slots.append((element[1:].rstrip("+"), element.endswith("+"), x + width / 2))
             x += width + GAP
             continue
         if ":" in element:
@@ -423,17 +432,17 @@ RISER_PITCH = 0.5
 # every capm, as Magic asks of unrelated met3, and two bottom plates keep 1.2 um apart in the
 # KLayout deck even on one net.
 CAPS = {
-    "Cb": ("column", 0, 10.5, 14, 14, "top", ("p", "below"), -1.9, None, "bottom", ("p", "above")),
-    "Cbg": ("column", 0, 0.5, 8, 8, "bottom", ("n", "below"), -2.7, None, "vss", ("l", "below")),
-    "Cdn": ("column", 10, 4.5, 4, 4, "fast", ("n", "below"), -11.9, 9.5, "kick", ("l", "below")),
-    "Cgb": ("rows", 1.15, 19.5, 3, 3, "gate", ("p", "below"), 4.9, None, "bottom", ("p", "above")),
+    "Cb": ("column", 0, 10.9, 14, 14, "top", ("p", "below"), -1.9, None, "bottom", ("p", "above")),
+    "Cbg": ("column", 0, 0.5, 8, 8, "bottom", ("n", "below"), -1.9, None, "vss", ("l", "below")),
+    "Cgb": ("rows", 1.15, 19.9, 3, 3, "gate", ("p", "below"), 4.9, None, "bottom", ("p", "above")),
+    "Cdn": ("rows", 8.55, 4.5, 4, 4, "fast", ("n", "below"), -1.9, None, "kick", ("l", "below")),
     "Cdelay_mid": ("rows", 16.05, 0.5, 2, 2, "delay_mid", ("l", "below"), -1.9, None, "vss",
                    ("l", "below")),
     "Cdelay": ("rows", 16.05, 4.1, 3, 3, "set_delay", ("l", "above"), -1.9, None, "vss",
                ("l", "above")),
 }
-# Cdn reaches its pad over Cbg, in the gap below Cb. Cdelay and Cdelay_mid sit over the set pulse
-# devices, whose tracks their vss plates shield.
+# Cdn, Cdelay and Cdelay_mid sit over the kick driver and the set pulse devices, next to the
+# nets that they load.
 
 
 def stub(canvas, terminal, y, side):
@@ -483,7 +492,8 @@ def draw_half(canvas):
             stub(canvas, terminal, tracks(name, side)[net], side)
             reach((name, side, net), terminal.x)
             stubs.setdefault((name, side, net), []).append(terminal.x)
-        slots += [(bands[max(0, 2 * index - 1):2 * index + 3], net, x) for net, x in row_slots]
+        slots += [(bands[2 * index:2 * index + (3 if onward else 2)], net, x)
+                  for net, onward, x in row_slots]
         if name == "n":
             switch = {side: terminal for net, terminal, side in terminals if net == "vh"}
             vin = [terminal for net, terminal, _ in terminals if net == "vin"]
@@ -496,9 +506,17 @@ def draw_half(canvas):
             if right - left < 0.6:
                 canvas.box("met1", left, y - 0.13, right, y + 0.13)
 
-    # risers in the rows, joining the bands next to their gap, and beyond the rows
-    riser_x = {net: max(ends) + 0.6 + index * RISER_PITCH for index, net in enumerate(RISERS)}
-    risers = slots + [(bands, net, x) for net, x in riser_x.items()]
+    # risers in the rows and beyond them
+    riser_x = {}
+    risers = list(slots)
+    x = 0
+    names = [row for row, *_ in ROWS]
+    for net, joined in RISERS.items():
+        near = [tuple(band.split(".")) for band in joined]
+        rows = [names.index(row) for row, _ in near]
+        x = max(x + RISER_PITCH, max(ends[min(rows):max(rows) + 1]) + 0.6)
+        riser_x[net] = x
+        risers.append((near, net, x))
     for near, net, x in risers:
         keys = [(row, side, net) for row, side in near if net in tracks(row, side)]
         riser(canvas, x, [tracks(row, side)[net] for row, side, _ in keys])
@@ -506,7 +524,7 @@ def draw_half(canvas):
             reach(key, x)
 
     # capacitors and their pads
-    column_x = riser_x[RISERS[-1]] + 3.5
+    column_x = max(max(riser_x.values()) + 3.5, max(ends) + 2.5)
     right = 0
     for name, (anchor, dx, y0, w, l, top, top_band, pad, y_tab, bottom, bottom_band) in CAPS.items():
         x0 = (column_x if anchor == "column" else BOOT_X) + dx
