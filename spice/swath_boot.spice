@@ -12,15 +12,12 @@ XMfp fast latch top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 XMfn fast latch bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low VT, regenerates on 1.25 V between the plates at ss_cold
 
 * turn-off kick
-* track sees one inverter gate here. kick follows track and pulls fast down at the sampling edge,
-* which opens XMinp and lets XMlp flip the latch. At track start it rises after the set pulse,
-* because track rises after track_b falls, and carries fast up towards the top plate, so XMlp
-* stops draining Cb into the set device.
-XMtrack_n track_local_b track vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMtrack_p track_local_b track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ moderate edge, against a Miller bump on kick
-XMkick_n kick track_local_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ kick fall of about 0.15 ns
-XMkick_early kick track_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the fall with track_b, so XMkick_p turns off into a falling kick
-XMkick_p kick track_local_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, holds kick at vdd while fast follows the rising plates
+* track_b sees inverter gates only here. kick falls with track_b at the sampling edge and pulls
+* fast down, which opens XMinp and lets XMlp flip the latch. At track start it rises with the
+* set pulse, slower because of XCdn, and carries fast up towards the top plate, so XMlp stops
+* draining Cb into the set device.
+XMkick_n kick track_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ kick fall of about 0.1 ns
+XMkick_p kick track_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, holds kick at vdd while fast follows the rising plates
 XCdn fast kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * set pulse
@@ -56,7 +53,7 @@ XMres_b gate bottom drive_mid top sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.1218
 XMgb gate latch bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges XCgb too, gate fall below 1 ns at ss_cold
 
 * input to bottom plate in track, gated from fast so that it opens before the gate falls
-XMinp vin fast bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom plate follows a full-scale step
+XMinp vin fast bottom vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ bottom plate follows a full-scale step
 
 * precharge in hold
 * pre_g follows the top plate in track through XMpgp, so XMpreh stays off as fast falls at the

@@ -22,23 +22,23 @@ XMhold_nor_p2 hold_phase track_delay hold_stack vdd sky130_fd_pr__pfet_01v8 w=0.
 * Tapered about 2.3 times a stage, from the minimum inverter of tables/inverter_delay.md.
 XMtrack_drive_n track_drive track_phase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtrack_drive_p track_drive track_phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the track to track_b skew
-XMtrack_drive_cap vdd track_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise of about 0.15 ns at ff, against the output's Miller kick
+XMtrack_drive_cap vdd track_drive vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ slows the output stage input, against its Miller kick
 * The output NMOS is lvt because it then takes over earlier in the rise of track_drive, which
-* keeps the kick on a high track below 20 mV at ff, 1.95 V, -40 C with the 30 fF bench loads.
-* The kick capacitors of the bootstraps still pull track past the rails in the whole sampler.
-XMtrack_out_n track track_drive vss vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ 30 fF fall of 0.15 to 0.3 ns
-XMtrack_out_p track track_drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ 30 fF rise below 0.45 ns at ss_cold
-XMtrack_b_out_n track_b track_phase vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ driven by the slow NOR rise
-XMtrack_b_out_p track_b track_phase vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+* keeps the Miller kick on a high track small. The output stages are small, because a fast edge
+* into the light loads of the bootstraps kicks their local inverters past the rails.
+XMtrack_out_n track track_drive vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the bootstraps load each line with a few gates only
+XMtrack_out_p track track_drive vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMtrack_b_out_n track_b track_phase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtrack_b_out_p track_b track_phase vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold buffers
 XMhold_drive_n hold_drive hold_phase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMhold_drive_p hold_drive hold_phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMhold_drive_cap vdd hold_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMhold_out_n hold hold_drive vss vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-XMhold_out_p hold hold_drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
-XMhold_b_out_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as track_b_out_n
-XMhold_b_out_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMhold_drive_cap vdd hold_drive vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMhold_out_n hold hold_drive vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhold_out_p hold hold_drive vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhold_b_out_n hold_b hold_phase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhold_b_out_p hold_b hold_phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * non-overlap delays
 * Only the falling edge of each delay node is timed, through a short switch and a long NMOS with
@@ -54,6 +54,12 @@ XMhold_delay_n hold_delay hold_b hold_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=
 XMhold_starve hold_tail vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMhold_delay_cn vss hold_delay vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMhold_delay_cp vdd hold_delay vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* edge-rate loads
+* The bootstraps load track_b and hold with a few gates only. These capacitors slow the edges, so
+* that the Miller bumps of the output stages and of the local kick inverters stay small.
+XCtrack_b_edge track_b vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XChold_edge hold vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * estimated wire loads
 Cw_track track vss 2f
