@@ -223,11 +223,8 @@ BOOT = {
     "Mfn": ("nfet_lvt", 1, 0.15, "fast", "latch", "bottom"),
 
     # kick driver
-    "Mtrack_n": ("nfet", 0.5, 0.15, "track_local_b", "track", "vss"),
-    "Mtrack_p": ("pfet", 1, 0.15, "track_local_b", "track", "vdd"),
-    "Mkick_n": ("nfet", 1.5, 0.15, "kick", "track_local_b", "vss"),
-    "Mkick_early": ("nfet", 1, 0.15, "kick", "track_b", "vss"),
-    "Mkick_p": ("pfet", 3, 0.15, "kick", "track_local_b", "vdd"),
+    "Mkick_n": ("nfet", 1.5, 0.15, "kick", "track_b", "vss"),
+    "Mkick_p": ("pfet", 3, 0.15, "kick", "track_b", "vdd"),
 
     # set pulse
     "Mdelay_starve": ("pfet", 0.42, 6, "delay_mid", "vss", "vdd"),
@@ -245,7 +242,7 @@ BOOT = {
     "Mres_a": ("pfet", 0.42, 1.3, "drive_mid", "bottom", "drive"),
     "Mres_b": ("pfet", 0.42, 1.3, "gate", "bottom", "drive_mid"),
     "Mgb": ("nfet", 1, 0.15, "gate", "latch", "bottom"),
-    "Minp": ("nfet", 1, 0.15, "vin", "fast", "bottom"),
+    "Minp": ("nfet", 1.5, 0.15, "vin", "fast", "bottom"),
 
     # precharge and hold
     "Mpre": ("pfet", 0.42, 0.15, "top", "fast", "precharge"),
@@ -269,13 +266,12 @@ BOOT = {
 # that goes on to the band below the next row, and ptap:NET or ntap:NET is a tap.
 ROWS = [
     ("l", 0,
-     ["ptap:vss", "Mtrack_n", "^track_local_b", "Mkick_n", "Mkick_early", "^set_delay",
-      "Mdelay_n+Mset_na+Mset_nb", "^set+", "|", "ntap:vdd",
-      "Mset_pa+Mset_pb+Mset_pb+Mset_pa+Mkick_p+Mkick_p", "Mtrack_p", "Mdelay_p+Mdelay_starve"],
-     ["track_local_b", "set_delay", "delay_mid", "set", "vdd", "kick", "vss"],
-     ["track_local_b", "track", "set_delay", "vss", "track_b"]),
+     ["ptap:vss", "Mkick_n", "^set_delay", "Mdelay_n+Mset_na+Mset_nb", "^set+", "|", "ntap:vdd",
+      "Mset_pa+Mset_pb+Mset_pb+Mset_pa+Mkick_p+Mkick_p", "Mdelay_p+Mdelay_starve"],
+     ["set_delay", "delay_mid", "set", "vdd", "kick", "vss"],
+     ["set_delay", "vss", "track_b"]),
     ("n", 0,
-     ["switch<", "Minp+Mgb", "^gate+", "Mln", "^latch", "Mfn", "^fast", "^set", "Mon+Moncas+Moncas+Mon",
+     ["switch<", "Minp<", "Mgb", "^gate+", "Mln", "^latch", "Mfn", "^fast", "^set", "Mon+Moncas+Moncas+Mon",
       "Mfcas+Mfoff+Mbot+Mpgd+Mpgcas+Mpgucas+Mpgu", "ptap:vss"],
      ["vin", "gate", "latch", "bottom", "fast", "pre_g", "vss", "vdd", "set"],
      ["gate", "latch", "set", "fast", "vdd", "hold", "hold_b"]),
@@ -432,13 +428,13 @@ RISER_PITCH = 0.5
 # every capm, as Magic asks of unrelated met3, and two bottom plates keep 1.2 um apart in the
 # KLayout deck even on one net.
 CAPS = {
-    "Cb": ("column", 0, 10.9, 14, 14, "top", ("p", "below"), -1.9, None, "bottom", ("p", "above")),
+    "Cb": ("column", 0, 10.0, 14, 14, "top", ("p", "below"), -1.9, None, "bottom", ("p", "above")),
     "Cbg": ("column", 0, 0.5, 8, 8, "bottom", ("n", "below"), -1.9, None, "vss", ("l", "below")),
-    "Cgb": ("rows", 1.15, 19.9, 3, 3, "gate", ("p", "below"), 4.9, None, "bottom", ("p", "above")),
-    "Cdn": ("rows", 8.55, 4.5, 4, 4, "fast", ("n", "below"), -1.9, None, "kick", ("l", "below")),
-    "Cdelay_mid": ("rows", 16.05, 0.5, 2, 2, "delay_mid", ("l", "below"), -1.9, None, "vss",
+    "Cgb": ("rows", 1.15, 18.9, 3, 3, "gate", ("p", "below"), 4.9, None, "bottom", ("p", "above")),
+    "Cdn": ("rows", 2.75, 3.5, 4, 4, "fast", ("n", "below"), 5.9, None, "kick", ("l", "below")),
+    "Cdelay_mid": ("rows", 12.55, 0.5, 2, 2, "delay_mid", ("l", "below"), -1.9, None, "vss",
                    ("l", "below")),
-    "Cdelay": ("rows", 16.05, 4.1, 3, 3, "set_delay", ("l", "above"), -1.9, None, "vss",
+    "Cdelay": ("rows", 12.55, 4.1, 3, 3, "set_delay", ("l", "above"), -1.9, None, "vss",
                ("l", "above")),
 }
 # Cdn, Cdelay and Cdelay_mid sit over the kick driver and the set pulse devices, next to the
@@ -524,7 +520,7 @@ def draw_half(canvas):
             reach(key, x)
 
     # capacitors and their pads
-    column_x = max(max(riser_x.values()) + 3.5, max(ends) + 2.5)
+    column_x = max(max(riser_x.values()) + 2.6, max(ends) + 2.5)
     right = 0
     for name, (anchor, dx, y0, w, l, top, top_band, pad, y_tab, bottom, bottom_band) in CAPS.items():
         x0 = (column_x if anchor == "column" else BOOT_X) + dx
@@ -566,6 +562,10 @@ def draw_half(canvas):
     for index, net in enumerate(AXIS_NETS):
         x = 0.45 + SPINE_PITCH * index
         ys = [tracks(row, side)[net] for row, side in bands if net in tracks(row, side)]
+        if not ys:
+            # a clock that no device here takes is still a port, joined across the axis
+            canvas.box("met1", 0, 0, x + 0.15, 1.0)
+            continue
         canvas.box("met1", x - 0.15, 0, x + 0.15, max(ys) + 0.16)
         for y in ys:
             via1(canvas, x, y)
