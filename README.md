@@ -119,43 +119,70 @@ that covers each finding, in doc/design_review.rst.
 ## Layout
 
 The core is drawn by `layout/core.py` with gdstk as one flat cell, `swath_core`, which is mirrored
-about the vertical axis so that both sides see the same coupling. The clock lines (track, track_b,
-hold, hold_b) and vdd enter at the bottom edge on the axis as mirrored pairs of met1 lines. Their
-met2 tracks cross the axis and join each pair. From the axis outwards each side holds its hold
-capacitor, the sampling switch in a p+ guard ring, the two device rows of the bootstrap and its
-capacitors, with Cb beside the PMOS row. The hold capacitor's met3 plate is vss and runs on over
-the axis, so it shields the clock tracks beneath it from the hold node. Every MIM has its capm
-plate on the node of the schematic's first terminal and its met3 plate on the stiffer one. The
-PMOS devices of the bootstrap sit in two n-well islands, tied to top and to precharge, and no
-well is on vdd.
+about the vertical axis so that both sides see the same coupling. The clock lines and vdd enter at
+the bottom edge on the axis as mirrored pairs of met1 lines, in the order track, vdd, track_b,
+hold, hold_b from the axis outwards, and their met2 tracks cross the axis and join each pair. No
+device of the core takes track any more (the kick driver runs from track_b), so its line is only
+the port. From the axis outwards each side holds its hold capacitor, the sampling switch in a p+
+guard ring, three device rows of the bootstrap, the risers and a column with Cb above Cbg. The
+hold capacitor's met3 plate is vss and runs on over the axis, so it shields the clock tracks
+beneath it from the hold node. Every MIM has its capm plate on the node of the schematic's first
+terminal and its met3 plate on the stiffer one.
 
 ![Drawn core](doc/layout.png)
 
-The devices of the bootstrap are listed in one table at the top of the script (`BOOT`), placed in
-rows (`ROWS`) and joined by met2 tracks in the listed order, with met1 stubs from the terminals
-and met1 risers between rows. The capacitors and their tracks are placed by `CAPS`.
+The bottom row holds the kick driver and the set pulse generator, with their PMOS in an n-well on
+vdd. The middle row starts with the switch and holds the NMOS of the latch, the set and input
+devices and the pre_g network. The top row holds the PMOS on the top plate in one floating n-well
+tied to top, beside Cb. The two wells are a row apart. The small capacitors sit next to the nets
+that they load: Cgb left of the top row, between the short gate track and the bottom plate, and
+Cdn, Cdelay and Cdelay_mid over the kick driver and the set pulse devices, whose tracks their vss
+and kick plates cover.
+
+The devices are listed in one table at the top of the script (`BOOT`), placed in rows (`ROWS`)
+and joined by met2 tracks in the listed order, with met1 stubs from the terminals. Devices in
+series whose inner node goes nowhere else share one diffusion, and the 3 um devices are drawn as
+two fingers. Nets that appear above and below a row are joined by met1 risers, either in a gap
+left in the row (`^NET` in `ROWS`) or beyond the rows (`RISERS`). The capacitors, their pads and
+the tracks they reach are placed by `CAPS`. The band orders follow the extraction:
+
+- latch and fast are never neighbours, because the coupling between them works against the latch
+  when it flips.
+- track_b runs between vss and a short net, not beside another clock or a long logic net.
+- set and fast are joined in the rows, so that their tracks stop short of the riser column. Every
+  fF on fast takes from the kick that Cdn passes at track start, and set must fall quickly at the
+  end of the set pulse.
 
 | Figure | Value |
 |---|---|
-| Size | 123.48 x 25.18 um (3109 um2) |
+| Size | 125.62 x 24.50 um (3078 um2) |
 | DRC, KLayout deck and Magic full rules | no errors |
 | LVS against the schematic without its `Cw_*` lines | match |
-| Extracted wiring on gatep, gaten | 11.2 fF |
-| on top (xbp_top, xbn_top) | 20.7 fF, 13.5 fF of it to bottom |
-| on bottomp, bottomn | 33.5 fF, 9.9 fF of it to vss |
-| on vhp, vhn | 47.1 fF, nearly all to vss |
-| on latch, fast | 12.5 fF, 13.7 fF |
+| Extracted wiring on gatep, gaten | 5.4 fF |
+| on top (xbp_top, xbn_top) | 27.0 fF, 18.6 fF of it to bottom |
+| on bottomp, bottomn | 44.6 fF, 15.9 fF of it to vss |
+| on latch, fast | 11.4 fF, 14.3 fF |
+| on kick | 8.3 fF |
+| on vhp, vhn | 47.2 fF, nearly all to vss |
+| on track_b, hold, hold_b | 28.0 fF, 30.8 fF, 25.6 fF, both sides together |
 
 The figures come from `signoff run signoff/swath_core.toml -D schematics=build/lvs`, where
-`build/lvs` holds the three schematics without their estimated wire loads, and from the
-capacitors of `build/extracted/swath_core.spice`. Magic counts the met4 over each capm as wiring
-to the met3 plate, which is most of the load on vh and between top and bottom. The configuration
-judges the core alone with the `core_settle` bench (the settling stimulus, clocks from
-`swath_clkgen`). Extracted, it settles to 0.00054 mV at tt and 0.014 mV at ff_hot, but fails at
-ss_cold (371.5 mV), where the schematic gives 0.00017 mV. The bootstrap's turn-off kicks do not
-survive the drawn wiring on the track clock, the latch nodes, the gate and the plates together.
+`build/lvs` holds the three schematics without their estimated wire loads (`make
+lvs-schematics`), and from the capacitors of `build/extracted/swath_core.spice`. The two sides
+agree within 0.002 fF on every net. Magic counts the met4 over each capm as wiring to the met3
+plate, which is most of the load on vh and between top and bottom. The configuration judges the
+core alone with the `core_settle` bench (the settling stimulus, clocks from `swath_clkgen`):
+
+| core_settle | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| extracted, `signoff run` above | 0.00017 mV | 0.013 mV | 0.053 mV |
+| schematic, `signoff sim signoff/swath_core.toml core_settle --schematic` | 0.00024 mV | 0.00079 mV | 0.0095 mV |
+
+The limit is 1 mV. The extracted error at ff_hot is larger because the drawn wiring on fast,
+latch and set lowers the boost that the top plate keeps through track, and with it VGS.
 
     make layout          # build/layout/swath_core.gds
     make layout-png      # doc/layout.png
     make layout-cells    # each device alone through DRC and extraction
-    signoff run signoff/swath_core.toml
+    make lvs-schematics  # build/lvs, the core's schematics without Cw_* lines
+    signoff run signoff/swath_core.toml -D schematics=build/lvs
