@@ -587,9 +587,6 @@ def draw_half(canvas):
         "vh": (x0 + size / 2, y0 + size / 2),
         "height": max(top_track + 0.5, max(cap[2] + cap[4] for cap in CAPS.values()) + 0.5),
         "width": right + 0.5,
-        "places": places,
-        "ends": ends,
-        "column": column_x,
     }
 
 
