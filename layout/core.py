@@ -234,6 +234,8 @@ BOOT = {
     "Mset_pb": ("pfet", 3, 0.15, "set", "track_b", "set_stack"),
     "Mset_na": ("nfet", 0.42, 0.15, "set", "track_b", "vss"),
     "Mset_nb": ("nfet", 0.42, 0.15, "set", "set_delay", "vss"),
+
+    # latch set
     "Moncas": ("nfet", 3, 0.15, "latch", "vdd", "latch_mid"),
     "Mon": ("nfet", 3, 0.15, "latch_mid", "set", "bottom"),
 
@@ -271,8 +273,8 @@ ROWS = [
      ["set_delay", "delay_mid", "set", "vdd", "kick", "vss"],
      ["set_delay", "vss", "track_b"]),
     ("n", 0,
-     ["switch<", "Minp<", "Mgb", "^gate+", "Mln", "^latch", "Mfn", "^fast", "^set", "Mon+Moncas+Moncas+Mon",
-      "Mfcas+Mfoff+Mbot+Mpgd+Mpgcas+Mpgucas+Mpgu", "ptap:vss"],
+     ["switch<", "Minp<", "Mgb", "^gate+", "Mln", "^latch", "Mfn", "^fast", "^set",
+      "Mon+Moncas+Moncas+Mon", "Mfcas+Mfoff+Mbot+Mpgd+Mpgcas+Mpgucas+Mpgu", "ptap:vss"],
      ["vin", "gate", "latch", "bottom", "fast", "pre_g", "vss", "vdd", "set"],
      ["gate", "latch", "set", "fast", "vdd", "hold", "hold_b"]),
     ("p", 6.5,
@@ -341,7 +343,7 @@ def element_size(element):
 
 def draw_row(canvas, x, y, elements, below):
     """Places one row from (x, y). Returns its terminals as (net, terminal, side), its riser
-    slots as (net, x) and its right end."""
+    slots as (net, whether it goes on to the next row, x) and its right end."""
     terminals, slots = [], []
     wells = [[]]
     previous = None
@@ -422,19 +424,19 @@ BOOT_X = 27.45
 RISER_PITCH = 0.5
 
 # Capacitors: "rows" places the capm corner from BOOT_X, "column" from the capacitor column
-# beyond the risers. Then w, l, the capm net with the row and side of its track, the x of its pad
-# from the capm corner and the y of the met4 tab to it (None: level with the track, within the
-# plate), and the met3 net with the row and side of its track. Every pad keeps 1.34 um from
-# every capm, as Magic asks of unrelated met3, and two bottom plates keep 1.2 um apart in the
-# KLayout deck even on one net.
+# beyond the risers. Then w, l, the capm net with the row and side of its track and the x of its
+# pad from the capm corner, and the met3 net with the row and side of its track. The met4 tab to
+# the pad runs level with the track where the plate allows. Every pad keeps 1.34 um from every
+# capm, as Magic asks of unrelated met3, and two bottom plates keep 1.2 um apart in the KLayout
+# deck even on one net.
 CAPS = {
-    "Cb": ("column", 0, 10.0, 14, 14, "top", ("p", "below"), -1.9, None, "bottom", ("p", "above")),
-    "Cbg": ("column", 0, 0.5, 8, 8, "bottom", ("n", "below"), -1.9, None, "vss", ("l", "below")),
-    "Cgb": ("rows", 1.15, 18.9, 3, 3, "gate", ("p", "below"), 4.9, None, "bottom", ("p", "above")),
-    "Cdn": ("rows", 2.75, 3.5, 4, 4, "fast", ("n", "below"), 5.9, None, "kick", ("l", "below")),
-    "Cdelay_mid": ("rows", 12.55, 0.5, 2, 2, "delay_mid", ("l", "below"), -1.9, None, "vss",
+    "Cb": ("column", 0, 10.0, 14, 14, "top", ("p", "below"), -1.9, "bottom", ("p", "above")),
+    "Cbg": ("column", 0, 0.5, 8, 8, "bottom", ("n", "below"), -1.9, "vss", ("l", "below")),
+    "Cgb": ("rows", 1.15, 18.9, 3, 3, "gate", ("p", "below"), 4.9, "bottom", ("p", "above")),
+    "Cdn": ("rows", 2.75, 3.5, 4, 4, "fast", ("n", "below"), 5.9, "kick", ("l", "below")),
+    "Cdelay_mid": ("rows", 12.55, 0.5, 2, 2, "delay_mid", ("l", "below"), -1.9, "vss",
                    ("l", "below")),
-    "Cdelay": ("rows", 12.55, 4.1, 3, 3, "set_delay", ("l", "above"), -1.9, None, "vss",
+    "Cdelay": ("rows", 12.55, 4.1, 3, 3, "set_delay", ("l", "above"), -1.9, "vss",
                ("l", "above")),
 }
 # Cdn, Cdelay and Cdelay_mid sit over the kick driver and the set pulse devices, next to the
@@ -522,19 +524,17 @@ def draw_half(canvas):
     # capacitors and their pads
     column_x = max(max(riser_x.values()) + 2.6, max(ends) + 2.5)
     right = 0
-    for name, (anchor, dx, y0, w, l, top, top_band, pad, y_tab, bottom, bottom_band) in CAPS.items():
+    for name, (anchor, dx, y0, w, l, top, top_band, pad, bottom, bottom_band) in CAPS.items():
         x0 = (column_x if anchor == "column" else BOOT_X) + dx
         mim(canvas, x0, y0, w, l, margin=0.45)
         right = max(right, x0 + w)
 
         y_top = tracks(*top_band)[top]
-        y_edge = min(max(y_top if y_tab is None else y_tab, y0 + 0.5), y0 + l - 0.5)
-        y_tab = y_edge if y_tab is None else y_tab
+        y_tab = min(max(y_top, y0 + 0.5), y0 + l - 0.5)
         x_pad = x0 + pad
         x_edge = x0 + 0.5 if pad < 0 else x0 + w - 0.5
         canvas.box("met4", min(x_pad, x_edge) - 0.165, y_tab - 0.2, max(x_pad, x_edge) + 0.165,
                    y_tab + 0.2)
-        canvas.box("met4", x_edge - 0.2, min(y_tab, y_edge), x_edge + 0.2, max(y_tab, y_edge))
         canvas.box("met4", x_pad - 0.165, min(y_tab, y_top) - 0.165, x_pad + 0.165,
                    max(y_tab, y_top) + 0.165)
         via3(canvas, x_pad, y_top)
