@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/swath.toml
 
-.PHONY: all sampler test pytest signoff tables body-options crossings convergence layout layout-png layout-cells lvs-schematics clean
+.PHONY: all sampler test pytest signoff tables body-options crossings convergence layout layout-png layout-cells clean
 
 all: sampler
 
@@ -45,13 +45,6 @@ layout:
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/swath_core.gds doc/layout.png
-
-# the core's schematics for LVS, without their estimated wire loads
-lvs-schematics:
-	mkdir -p build/lvs
-	for cell in swath_core swath_boot swath_switch; do \
-		grep -v '^Cw_' spice/$$cell.spice > build/lvs/$$cell.spice; \
-	done
 
 layout-cells:
 	$(PYTHON) layout/cells.py --out build/layout/cells

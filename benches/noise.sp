@@ -26,21 +26,21 @@ Btemp celsius 0 v=temper
 * 1 GOhm, so 10 MOhm is used, and the bench prints the transient and operating-point voltages.
 Vbiasp biasp 0 dc 0
 Vbiasn biasn 0 dc 0
-Gbiasp biasp xdut.xcore.xbp.top biasp xdut.xcore.xbp.top 0
-Gbiasn biasn xdut.xcore.xbn.top biasn xdut.xcore.xbn.top 0
+Gbiasp biasp xdut.xcore.topp biasp xdut.xcore.topp 0
+Gbiasn biasn xdut.xcore.topn biasn xdut.xcore.topn 0
 Vbotp botp 0 dc 0
 Vbotn botn 0 dc 0
 Gbotp botp xdut.xcore.bottomp botp xdut.xcore.bottomp 0
 Gbotn botn xdut.xcore.bottomn botn xdut.xcore.bottomn 0
-Glatchp botp xdut.xcore.xbp.latch botp xdut.xcore.xbp.latch 0
-Glatchn botn xdut.xcore.xbn.latch botn xdut.xcore.xbn.latch 0
+Glatchp botp xdut.xcore.latchp botp xdut.xcore.latchp 0
+Glatchn botn xdut.xcore.latchn botn xdut.xcore.latchn 0
 
 .control
 * track voltages, with the bias conductances at zero
-save v(vhp) v(vhn) v(xdut.xcore.xbp.top) v(xdut.xcore.xbn.top) v(xdut.xcore.bottomp) v(xdut.xcore.bottomn) v(xdut.xcore.gatep)
+save v(vhp) v(vhn) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.xcore.bottomp) v(xdut.xcore.bottomn) v(xdut.xcore.gatep)
 tran 0.5n 1.7u
-meas tran vtopp find v(xdut.xcore.xbp.top) at=1.6u
-meas tran vtopn find v(xdut.xcore.xbn.top) at=1.6u
+meas tran vtopp find v(xdut.xcore.topp) at=1.6u
+meas tran vtopn find v(xdut.xcore.topn) at=1.6u
 meas tran vbotp find v(xdut.xcore.bottomp) at=1.6u
 meas tran vbotn find v(xdut.xcore.bottomn) at=1.6u
 echo "# plate bias in track: top $&vtopp V, bottom $&vbotp V (p), top $&vtopn V, bottom $&vbotn V (n)"
@@ -60,7 +60,7 @@ alter @glatchn[gain] = 1e-4
 alter @gbiasp[gain] = 1e-7
 alter @gbiasn[gain] = 1e-7
 op
-let topp_op = v(xdut.xcore.xbp.top)
+let topp_op = v(xdut.xcore.topp)
 let gatep_op = v(xdut.xcore.gatep)
 let kelvin = v(celsius) + 273.15
 set kelvin = $&kelvin

@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 
 HIERARCHY = {
-    "swath": ["spice/swath_core.spice", "spice/swath.spice"],
+    "swath": ["spice/swath.spice"],
     "swath_dnw": ["spice/swath_core_dnw.spice", "spice/swath_dnw.spice"],
 }
 

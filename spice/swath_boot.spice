@@ -1,5 +1,5 @@
 * SWATH bootstrap driver, one side
-.subckt swath_boot vin gate bottom track track_b hold hold_b vdd vss
+.subckt swath_boot vin gate bottom top latch track track_b hold hold_b vdd vss
 
 * flying capacitor
 * Cb sets k = Cb/(Cb+Ctop), which must stay at or below 0.88 for the step lag at 1.95 V.
@@ -71,17 +71,4 @@ XMbot bottom hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 * fast held to vss through hold, cascoded against the boosted fast node
 XMfcas fast vdd fast_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfoff fast_mid hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* estimated wire and plate loads
-Cw_top top vss 3f
-Cw_gate gate vss 2f
-Cw_bottom bottom vss 3f
-Cw_latch latch vss 1f
-Cw_fast fast vss 1f
-Cw_kick kick vss 1f
-Cw_drive drive vss 0.5f
-Cw_drive_mid drive_mid vss 0.5f
-Cw_latch_mid latch_mid vss 0.5f
-Cw_pre_g pre_g vss 0.5f
-Cw_set set vss 1f
 .ends swath_boot
