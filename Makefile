@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/swath.toml
+JOBS ?= 4
 
 .PHONY: all sampler test pytest signoff tables body-options crossings convergence layout layout-png layout-cells clean
 
@@ -31,13 +32,13 @@ tables:
 	$(PYTHON) scripts/tables.py
 
 body-options:
-	$(PYTHON) scripts/design_runs.py body
+	$(PYTHON) scripts/design_runs.py body --schematic --jobs $(JOBS)
 
 crossings:
-	$(PYTHON) scripts/design_runs.py crossings
+	$(PYTHON) scripts/design_runs.py crossings --schematic --jobs $(JOBS)
 
 convergence:
-	$(PYTHON) scripts/design_runs.py convergence
+	$(PYTHON) scripts/design_runs.py convergence --jobs $(JOBS)
 
 # drawn core, its plot and the single devices checked on their own
 layout:

@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import os
 from pathlib import Path
 
 import pytest
@@ -214,6 +215,8 @@ def test_cached_result_is_not_run_again(tmp_path):
     assert first["figures"] == {"sfdr_db": 70.0} and "seconds" in first
 
 
-def test_jobs_are_limited_to_four():
+def test_jobs_are_limited_to_the_cores():
     with pytest.raises(SystemExit):
-        design_runs.main(["crossings", "--jobs", "5"])
+        design_runs.main(["crossings", "--jobs", str((os.cpu_count() or 1) + 1)])
+    with pytest.raises(SystemExit):
+        design_runs.main(["crossings", "--jobs", "0"])
