@@ -223,7 +223,7 @@ BOOT = {
     "Mfn": ("nfet_lvt", 1, 0.15, "fast", "latch", "bottom"),
 
     # kick driver
-    "Mkick_n": ("nfet", 1.5, 0.15, "kick", "track_b", "vss"),
+    "Mkick_n": ("nfet", 3, 0.15, "kick", "track_b", "vss"),
     "Mkick_p": ("pfet", 3, 0.15, "kick", "track_b", "vdd"),
 
     # set pulse
@@ -241,8 +241,8 @@ BOOT = {
 
     # gate driver and input
     "Mtop": ("pfet", 0.42, 0.15, "drive", "latch", "top"),
-    "Mres_a": ("pfet", 0.42, 1.3, "drive_mid", "bottom", "drive"),
-    "Mres_b": ("pfet", 0.42, 1.3, "gate", "bottom", "drive_mid"),
+    "Mres_a": ("pfet", 0.42, 0.5, "drive_mid", "bottom", "drive"),
+    "Mres_b": ("pfet", 0.42, 0.5, "gate", "bottom", "drive_mid"),
     "Mgb": ("nfet", 1, 0.15, "gate", "latch", "bottom"),
     "Minp": ("nfet", 1.5, 0.15, "vin", "fast", "bottom"),
 
@@ -268,7 +268,7 @@ BOOT = {
 # that goes on to the band below the next row, and ptap:NET or ntap:NET is a tap.
 ROWS = [
     ("l", 0,
-     ["ptap:vss", "Mkick_n", "^set_delay", "Mdelay_n+Mset_na+Mset_nb", "^set+", "|", "ntap:vdd",
+     ["ptap:vss", "Mkick_n+Mkick_n", "^set_delay", "Mdelay_n+Mset_na+Mset_nb", "^set+", "|", "ntap:vdd",
       "Mset_pa+Mset_pb+Mset_pb+Mset_pa+Mkick_p+Mkick_p", "Mdelay_p+Mdelay_starve"],
      ["set_delay", "delay_mid", "set", "vdd", "kick", "vss"],
      ["set_delay", "vss", "track_b"]),
@@ -276,7 +276,7 @@ ROWS = [
      ["switch<", "Minp<", "Mgb", "^gate+", "Mln", "^latch", "Mfn", "^fast", "^set",
       "Mon+Moncas+Moncas+Mon", "Mfcas+Mfoff+Mbot+Mpgd+Mpgcas+Mpgucas+Mpgu", "ptap:vss"],
      ["vin", "gate", "latch", "bottom", "fast", "pre_g", "vss", "vdd", "set"],
-     ["gate", "latch", "set", "fast", "vdd", "hold", "hold_b"]),
+     ["gate", "latch", "set", "fast", "hold", "vdd", "hold_b"]),
     ("p", 6.5,
      ["ntap:top", "Mres_b+Mres_a+Mtop+Mpgp", "Mlp", "Mfp+Mpre+Mpreh"],
      ["pre_g", "latch", "top", "fast", "vdd", "gate"],
@@ -430,13 +430,13 @@ RISER_PITCH = 0.5
 # capm, as Magic asks of unrelated met3, and two bottom plates keep 1.2 um apart in the KLayout
 # deck even on one net.
 CAPS = {
-    "Cb": ("column", 0, 10.0, 14, 14, "top", ("p", "below"), -1.9, "bottom", ("p", "above")),
+    "Cb": ("column", 0, 10.0, 18, 14, "top", ("p", "below"), -1.9, "bottom", ("p", "above")),
     "Cbg": ("column", 0, 0.5, 8, 8, "bottom", ("n", "below"), -1.9, "vss", ("l", "below")),
     "Cgb": ("rows", 1.15, 18.9, 3, 3, "gate", ("p", "below"), 4.9, "bottom", ("p", "above")),
     "Cdn": ("rows", 2.75, 3.5, 4, 4, "fast", ("n", "below"), 5.9, "kick", ("l", "below")),
     "Cdelay_mid": ("rows", 12.55, 0.5, 2, 2, "delay_mid", ("l", "below"), -1.9, "vss",
                    ("l", "below")),
-    "Cdelay": ("rows", 12.55, 4.1, 3, 3, "set_delay", ("l", "above"), -1.9, "vss",
+    "Cdelay": ("rows", 12.55, 4.1, 4, 4, "set_delay", ("l", "above"), -1.9, "vss",
                ("l", "above")),
 }
 # Cdn, Cdelay and Cdelay_mid sit over the kick driver and the set pulse devices, next to the

@@ -2,8 +2,9 @@
 .subckt swath_boot vin gate bottom top latch track track_b hold hold_b vdd vss
 
 * flying capacitor
-* Cb sets k = Cb/(Cb+Ctop), which must stay at or below 0.88 for the step lag at 1.95 V.
-XCb top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* Cb sets k = Cb/(Cb+Ctop), which must stay at or below 0.88 for the step lag at 1.95 V. The drawn
+* core adds about 30 fF on the top plate and the fast node, which lowers k most with low capacitors.
+XCb top bottom sky130_fd_pr__cap_mim_m3_1 w=18 l=14 $ SFDR at ss_cold with low capacitors, drawn
 
 * latch on the plates of Cb (latch high = switch off)
 XMlp latch fast top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, finishes the flip at the sampling edge
@@ -16,7 +17,7 @@ XMfn fast latch bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.2
 * fast down, which opens XMinp and lets XMlp flip the latch. At track start it rises with the
 * set pulse, slower because of XCdn, and carries fast up towards the top plate, so XMlp stops
 * draining Cb into the set device.
-XMkick_n kick track_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ kick fall of about 0.1 ns
+XMkick_n kick track_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ kick fall of about 0.1 ns; holds kick within 30 mV of vss as fast regenerates through XCdn
 XMkick_p kick track_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, holds kick at vdd while fast follows the rising plates
 XCdn fast kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
@@ -28,7 +29,7 @@ XMdelay_starve delay_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.121
 XMdelay_p set_delay track_b delay_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCdelay_mid delay_mid vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XMdelay_n set_delay track_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCdelay set_delay vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCdelay set_delay vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ against the 1.4 fF drawn from track_b, which lifts set_delay past vdd as track_b rises
 XMset_pa set_stack set_delay vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMset_pb set track_b set_stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMset_na set track_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -48,8 +49,8 @@ XCgb gate bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * The rise is slowed by two long PMOS in series, gated from the bottom plate, for the gate to
 * hold node voltage at track start. The fall to the bottom plate is direct.
 XMtop drive latch top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMres_a drive_mid bottom drive top sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two halves, each holds half of top to gate at track start
-XMres_b gate bottom drive_mid top sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMres_a drive_mid bottom drive top sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two halves, each holds half of top to gate at track start; short, for a 20 ns rise at ss_cold drawn and little channel charge on drive_mid
+XMres_b gate bottom drive_mid top sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMgb gate latch bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges XCgb too, gate fall below 1 ns at ss_cold
 
 * input to bottom plate in track, gated from fast so that it opens before the gate falls
