@@ -31,13 +31,13 @@ signoff: layout
 tables:
 	$(PYTHON) scripts/tables.py
 
-body-options:
+body-options: layout
 	$(PYTHON) scripts/design_runs.py body --schematic --jobs $(JOBS)
 
-crossings:
-	$(PYTHON) scripts/design_runs.py crossings --schematic --jobs $(JOBS)
+crossings: layout
+	$(PYTHON) scripts/design_runs.py crossings --jobs $(JOBS)
 
-convergence:
+convergence: layout
 	$(PYTHON) scripts/design_runs.py convergence --jobs $(JOBS)
 
 # drawn core, its plot and the single devices checked on their own

@@ -4,6 +4,11 @@ Vsup vdd 0 pwl(0 0 1u {vdd})
 Vclk01 clk01 0 pulse(0 1 0 0.5n 0.5n 199.5n 500n)
 Bclk clk 0 v=v(vdd)*v(clk01)
 
+* Gear integration: with the drawn core, trapezoidal steps stalled on the clk source at the
+* 2.5 us edge of the step run (timestep too small) at tt, ss_cold with low capacitors and ff,
+* 1.95 V, -40 C.
+.option method=gear
+
 * Down step on p and up step on n hold_ns after the falling edges at 2.2 us, reversed after
 * 3.2 us. The reference run (steps = 0) moves the input in the middle of the track phase at
 * 2.6 us instead, so it holds the same two samples with no step in their hold phases.

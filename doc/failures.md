@@ -1,7 +1,9 @@
 # Design failures
 
-Failures met while bringing up the first circuit, each with its cause and fix. Figures are from
-schematic runs of `signoff sim` at the corner named.
+Failures met while bringing up the circuit, each with its cause and fix. Figures are from runs
+of `signoff sim signoff/swath.toml BENCH --corner C` at the corner named: schematic runs up to
+"Device stress, three attempts", and runs with the drawn core extracted (capacitance only) from
+"The structure that replaced the first turn-off" on.
 
 ## Held error of 2.4 mV that was the simulator's
 
@@ -115,8 +117,8 @@ project's own configuration.
 
 ## Device stress, three attempts
 
-The stress row (1.98 V at ff_hot) is still missed. These are the attempts so far, each run with
-the `stress` bench at ff_hot on the schematic.
+The stress row (1.98 V at ff_hot) was missed by the first circuit. These were the attempts on
+it, each run with the `stress` bench at ff_hot on the schematic.
 
 | Attempt | Change | Worst device and figure after it |
 |---|---|---|
@@ -128,4 +130,59 @@ What is left are edge overshoots of 50 to 100 mV on the clock generator's track 
 outputs. The kick capacitors of both bootstraps (four of 12.5 fF) swing by up to the boosted
 plate voltage and pull the lines past the rails. With high capacitors the input device `XMinp`
 adds 2.09 V on a full-scale down step in track, because the bottom plate lags the input through
-it. Making `XMinp` stronger removes that but doubles the pedestal variation.
+it. Making `XMinp` stronger removes that but doubles the pedestal variation. The three attempts
+retimed edges; the structure below replaced them.
+
+## The structure that replaced the first turn-off
+
+The kick capacitors on the shared clock lines, the ratioed latch set and the precharge gated
+from a rail were replaced (doc/design_review.rst, C1 to C3 and S1 to S6): a local kick inverter
+on `track_b` with one down-kick onto `fast`, a set pulse from NOR(`track_b`, `set_delay`) on a
+cascoded set device, and `pre_g` following the top plate in track. On the schematic this gave
+88 dB at tt and 72 dB at ss_cold, and stress of 1.977 V at ff_hot with high capacitors.
+
+## SFDR of 64 dB at ss_cold and 25 dB with low capacitors, drawn core
+
+The first extracted runs gave 84.6 dB at tt, 63.8 dB at ss_cold and 25.5 dB at ss_cold with
+low capacitors. The drawn core adds 14 fF on `fast`, 11 fF on `latch` and 8 fF from the top
+plate to other nets. At ss_cold the kick then moved `fast` by only 1.0 V, too little to flip the
+latch through `XMlp`: the switch opened only when `hold` rose, 6.6 ns (vin = 1.25 V) to 6.9 ns
+(vin = 0.25 V) after clk fell, against 1.6 to 1.7 ns on the schematic. The gate rose through
+`XMres` (two 0.42/1.3 um PMOS) with a time constant of 46 ns, against 27 ns on the schematic,
+so 95 ns into track the boost at vin = 1.25 V was 0.70 V. With low capacitors the up-kick at
+track start left `fast` near 0.5 V, so `XMlp` fought the set device for tens of ns and drained
+Cb (`boot_block`, ss_cold and ss_cold with low capacitors).
+
+Edits of the extracted netlist showed what does not work. A larger `XCdn` (8 x 8 um) flipped
+the latch by the kick 2.6 to 3.1 ns after clk, but SFDR fell to 44 to 51 dB: in track `XCdn`
+ties `fast`, and with it the top plate, to `kick` at vdd, so it takes charge in proportion to
+vin from Cb. The boost before sampling then fell by 0.17 V per volt of vin, against 0.12 V. A
+strong `XMfp` (1/0.15 um) held the down-kick back and left the boost near zero at vin = 1.25 V.
+
+The fix was `XMres` of 0.42/0.5 um (rise time constant 18 ns at ss_cold) and Cb of 18 x 14 um
+for more boost with low capacitors. SFDR is 95.3 dB at ss_cold and 74.8 dB with low
+capacitors there (runs of the committed core, extracted).
+
+## Device stress of 2.33 V on the gate-rise PMOS, drawn core
+
+The first extracted stress run at ff_hot gave 2.33 V VDS on `XMres_a` at track start. As `XMtop`
+lifts `drive` to the top plate, the long `XMres_a` turns on and draws its channel charge from
+`drive_mid`, which fell to -0.30 V. The drawn core shares one diffusion between the two halves,
+which has half the junction capacitance of the schematic's two diffusions. The shorter `XMres`
+of the entry above carries 2.6 times less channel charge, and the peak went.
+
+What was left were 10 to 30 mV excursions of small nodes past the rails, each made by the
+drawn wiring and each fixed in turn, with stress at ff_hot, at ff_hot with high capacitors and
+at ff, 1.95 V, -40 C after each step:
+
+| Worst device | Cause | Fix | Worst after it |
+|---|---|---|---|
+| clock generator `hold` output, 2.07 V | `hold` and `hold_b` tracks side by side, 10.9 fF, and `hold_b` switches one stage before `hold` | vdd track between them | kick driver PMOS, 1.981 V |
+| `XMkick_p` VDS, 1.981 V | `fast` regenerating through `XCdn` pulls `kick` 30 mV below vss | `XMkick_n` 3 um | `set_delay` pull-down, 1.983 V |
+| `XMdelay_n`, `XMset_nb`, 1.983 V | 1.4 fF of wiring from `track_b` lifts `set_delay` past vdd | `XCdelay` 4 x 4 um | `hold` output, 1.980 V |
+| clock generator `hold` output, 1.980 V | the `hold` track beside `fast` (1.3 fF a side) as both fast nodes fall | `XMhold_out_n` 0.84 um | clock generator `track` output, 1.977 V |
+
+Moving `hold_b` next to the devices instead put it under the stubs of `gate` and `latch`
+(0.75 fF to each latch), and the rising latches lifted it 14 mV past vdd (1.980 V at ff_hot
+with high capacitors). A stronger `hold_b` pull-up made `hold_b` rise faster before `hold`
+falls and raised the `hold` output to 1.995 V. Both were undone.
