@@ -420,7 +420,7 @@ def row_places(y_start):
 # floorplan of the right half (p side), in um from the axis and the cell bottom
 Y_TRACKS = 0.6
 HOLD = (4.5, 0.5, 22.21)
-BOOT_X = 27.45
+BOOT_X = 31.45
 RISER_PITCH = 0.5
 
 # Capacitors: "rows" places the capm corner from BOOT_X, "column" from the capacitor column

@@ -186,3 +186,21 @@ Moving `hold_b` next to the devices instead put it under the stubs of `gate` and
 (0.75 fF to each latch), and the rising latches lifted it 14 mV past vdd (1.980 V at ff_hot
 with high capacitors). A stronger `hold_b` pull-up made `hold_b` rise faster before `hold`
 falls and raised the `hold` output to 1.995 V. Both were undone.
+
+## Pedestal of 1.11 mV with low capacitors at ss_cold, drawn core
+
+The first whole run of the tuned core gave a pedestal variation of 1.112 mV at ss_cold with low
+capacitors (0.76 mV at ss_cold), against 0.064 mV for the same netlist's schematic. It was linear
+in the input: -1.18 mV on one side at vin = 0.25 V and -1.71 mV at 1.25 V. After sampling, the
+gate and the fast node fall by about vin (to vss in hold), and the drawn core coupled them to the
+hold node through 0.187 fF (gate) and 0.102 fF (fast). With those two wiring capacitors taken out
+of the extracted netlist the figure was 0.43 mV. Three changes of the netlist did not reach that:
+a 1.0 um switch gave 1.04 mV, a slower `XMbot` (1 and 2 um) 1.09 and 1.07 mV, and a turn-off by
+the kick (lvt `XMlp` with `XCdn` 6 x 6 um, or `XCdn` 8 x 8 um) 0.36 and 0.40 mV but 61 and
+56 dB of SFDR at the same corner.
+
+Extractions of edited layouts placed most of the coupling between the hold capacitor's plate and
+the switch's gate wiring 1 to 3 um from its edge, and the rest on the met4 tab from the plate to
+the switch drain. The bootstrap rows now start 4 um further from the hold capacitor (`BOOT_X`),
+which leaves 0.09 fF (gate) and 0.05 fF (fast). The pedestal variation is 0.68 mV with low
+capacitors at ss_cold, 0.44 mV at ss_cold and 0.18 mV at tt.
