@@ -17,7 +17,7 @@ XMfn fast latch bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.2
 * fast down, which opens XMinp and lets XMlp flip the latch. At track start it rises with the
 * set pulse, slower because of XCdn, and carries fast up towards the top plate, so XMlp stops
 * draining Cb into the set device.
-XMkick_n kick track_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ kick fall of about 0.1 ns; holds kick within 30 mV of vss as fast regenerates through XCdn
+XMkick_n kick track_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds kick within 30 mV of vss as fast regenerates through XCdn
 XMkick_p kick track_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, holds kick at vdd while fast follows the rising plates
 XCdn fast kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
@@ -46,10 +46,10 @@ XCbg bottom vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCgb gate bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * gate driver
-* The rise is slowed by two long PMOS in series, gated from the bottom plate, for the gate to
+* The rise goes through two PMOS in series, gated from the bottom plate, which limit the gate to
 * hold node voltage at track start. The fall to the bottom plate is direct.
 XMtop drive latch top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMres_a drive_mid bottom drive top sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two halves, each holds half of top to gate at track start; short, for a 20 ns rise at ss_cold drawn and little channel charge on drive_mid
+XMres_a drive_mid bottom drive top sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two short halves, for a gate rise of about 20 ns at ss_cold and little channel charge on drive_mid
 XMres_b gate bottom drive_mid top sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMgb gate latch bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges XCgb too, gate fall below 1 ns at ss_cold
 
