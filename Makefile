@@ -10,10 +10,10 @@ JOBS ?= 4
 all: sampler
 
 # whole sampler at typical, from power-up, with the held waveform
-sampler:
+sampler: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0 --out build/sampler
 	$(PYTHON) scripts/plot_held.py --file build/sampler/spec/function/tt/function.txt \
-		--out build/sampler/held_tt.png --skip 5e-6 --title "schematic, tt, make sampler"
+		--out build/sampler/held_tt.png --skip 5e-6 --title "drawn core extracted, tt, make sampler"
 	@echo "held waveform: build/sampler/held_tt.png"
 
 test: pytest signoff

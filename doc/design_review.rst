@@ -6,8 +6,9 @@ specification alone (P1 to P4). The first circuit was then reviewed from its net
 waveforms (C1 to C10), and the bootstrap structure that replaced its turn-off was reviewed from the
 specification and that structure alone before it was built (S1 to S6).
 This table keeps each finding, the case that fails, its severity, what was done and the bench
-or run that now covers it. Figures are from schematic runs; the bench and corner that made
-each one is named beside it.
+or run that now covers it. The failing cases are from schematic runs of the circuit reviewed.
+The figures of the fixes are from the drawn core extracted where the row says so, and from
+schematic runs otherwise, with the bench and corner named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -37,18 +38,18 @@ each one is named beside it.
      - ff_hot near Nyquist: gate-drain voltage of the switch is k·VDD plus the hold-node lag,
        2.04 V with k = 0.9.
      - serious
-     - k is set from the simulated step lag (P3 below): 0.78 to 0.88 over the corners. The
-       gate rises through a long PMOS (``XMres``) with a time constant of 4.7 ns at tt and
-       3.1 ns at ff_hot (11.6 ns at ss_cold, where only settling depends on it).
+     - k is set from the simulated step lag (P3 below). On the drawn core, extracted, k is 0.80
+       at tt, 0.81 at ss_cold and 0.74 at ff_hot, and the gate rises through two short PMOS in
+       series (``XMres_a``, ``XMres_b``) with a time constant of 5.4 ns at tt, 3.1 ns at ff_hot
+       and 17.5 ns at ss_cold.
      - ``boot_block`` (``vgd_step_v``, ``tau_rise_ns``), project row ``step_lag``, ``stress``
    * - R4
      - At 1.95 V every off device holds vdd statically and edges add 20 to 60 mV, against 1.98 V.
      - serious
      - The stress bench prints static and peak maxima apart, with time steps of 5 ps or less at
-       the edges. It also runs at ff, 1.95 V, -40 C, a corner of the project's own. The
-       remaining peaks above 1.98 V (2.05 V at ff_hot, 2.09 V cold) are edge overshoots of the
-       clock generator outputs and of the precharge PMOS as hold starts, and are listed in
-       ``signoff/pending``.
+       the edges. It also runs at ff, 1.95 V, -40 C, a corner of the project's own. With the
+       structure of C1 the largest peak on the drawn core is 1.977 V (extracted, ff, 1.95 V,
+       -40 C).
      - ``stress`` (``v_static_max``, ``v_peak_max``), project row ``stress_cold``
    * - R5
      - Every corner: the dnw body falls from vin to vss after sampling and couples through the
@@ -99,7 +100,7 @@ each one is named beside it.
        fell to 1.16 V at the top of the range. Cb was raised from 180 fF to 288 fF (70.4 dB).
        Both opposite pairings are corners of the project's own configuration, so every row
        without named corners runs there, and stress and step lag have rows with high
-       capacitors. Stress with high capacitors is still missed (2.09 V) and is listed.
+       capacitors. With the drawn core extracted, stress with high capacitors is 1.975 V.
      - corners ``ss_cold_caplow`` and ``ff_hot_caphigh`` in ``signoff/swath.toml``, rows
        ``stress_caphigh`` and ``step_lag_caphigh``, ``make crossings`` (doc/crossings.md)
    * - P2
@@ -115,7 +116,8 @@ each one is named beside it.
      - A boost of 1.75 V plus the step lag of the switch exceeds 1.98 V at ff_hot.
      - serious
      - Fixed. k was set from the simulated ff_hot step lag. The gate-drain voltage under a
-       full-scale step in track is 1.60 V at ff_hot and 1.70 V at ff_hot with high capacitors.
+       full-scale step in track is 1.82 V at ff_hot and 1.89 V at ff_hot with high capacitors
+       (drawn core, extracted).
      - ``boot_block`` (``vgd_step_v``), project rows ``step_lag`` and ``step_lag_caphigh``
    * - P4
      - An input step inside the non-overlap turns the switch back on through the gate, which sits
@@ -125,6 +127,109 @@ each one is named beside it.
        (0.5 ns: 38 mV). The input must be held for 10 ns after clk falls. The sequencer, once
        built, raises its sample flag one system clock after clk falls.
      - ``hold_step``, project row ``input_hold``
+   * - C1
+     - ff_hot and ff, 1.95 V, -40 C: every stress peak of the first circuit was an edge race
+       (2.049 V at ff_hot, 2.086 V with high capacitors, 2.094 V cold). Kick capacitors on the
+       shared track lines pulled them past the rails, ``hold_b`` fell before the top plate came
+       down, and the bottom plate lagged a down step through a weak ``XMinp``.
+     - serious
+     - New structure (S1 to S6). The kick comes from a local inverter on ``track_b`` in each
+       bootstrap, so no capacitor swings a shared line. The precharge PMOS gate (``pre_g``)
+       follows the top plate in track and is pulled to the bottom plate, never below it, in
+       hold. ``XMinp`` is 1.5 um. On the drawn core the largest device voltage is 1.975 V at
+       ff_hot, 1.975 V with high capacitors and 1.977 V at ff, 1.95 V, -40 C, each at a clock
+       generator output. The drawn wiring first added peaks of its own, each fixed in turn
+       (doc/failures.md).
+     - rows ``stress``, ``stress_caphigh``, ``stress_cold`` (extracted), ``make crossings``
+   * - C2
+     - ff, 1.95 V, -40 C, low capacitors: the old turn-off kick lifted the bottom plate by 120 to
+       136 mV before the gate fell (65.3 dB). sf, 1.95 V, -40 C: ``track_b`` crossed 70 ps
+       before ``track``, so the latch kick came before the fast-node kick (66.1 dB).
+     - serious
+     - One down-kick onto ``fast`` from the local ``track_b`` inverter, and nothing else at the
+       sampling edge, so the order is fixed by construction: ``fast`` falls, ``XMlp`` lifts
+       ``latch``, ``XMgb`` takes the gate to the bottom plate. Only the kick capacitor's own
+       charge reaches the plates. When the kick alone is too weak to flip the latch (ss, cold),
+       ``hold`` does it through ``XMfoff``, a clock edge, not a race. SFDR on the drawn core
+       is 82.4 dB at tt, 93.7 dB at ss_cold and 76.0 dB at ss_cold with low capacitors.
+     - rows ``sfdr``, ``sfdr_mc``, ``boot_block`` (``t_sample_ns`` at both ends of the range),
+       ``make crossings``
+   * - C3
+     - fs in the kit's ``.lib`` models, 1.5 V, 27 C: the ratioed latch set lost to ``XMlp``
+       and the switch never turned on (k = -0.32).
+     - serious
+     - The set is a pulse at track start on a 3 um cascoded ``XMon``, and the up-kick carries
+       ``fast`` towards the top plate during it, so ``XMlp`` stops conducting. With the
+       kit's ``.lib`` models, drawn core extracted, k is 0.73 to 0.78 at every fs crossing of
+       supply and temperature and 0.79 to 0.83 at sf, and the held error from power-up is at
+       most 0.50 mV at fs and 0.70 mV at sf.
+     - ``make crossings`` (``.lib`` runs of ``boot_block`` and ``function`` at fs and sf),
+       ``boot_block``
+   * - C4
+     - ss_cold: 68.0 dB of SFDR on the first schematic, 2 dB above the limit, before extraction.
+     - serious
+     - The drawn core first gave 63.8 dB at ss_cold and 25.5 dB with low capacitors, because
+       the drawn load on ``fast`` and ``latch`` slowed the kick and a 46 ns gate rise left the
+       boost short. ``XMres`` is now 2 x 0.42/0.5 um and Cb 18 x 14 um (doc/failures.md). The
+       worst extracted figure at the configuration's corners is 76.0 dB (ss_cold, low
+       capacitors), and 10 mismatch samples at ss_cold reach 67.8 dB at worst. Over the 32 crossings,
+       extracted, the lowest is 67.45 dB (fs, 1.5 V, -40 C, low passives), now the corner
+       ``fs_cold_caplow`` of the configuration. The aim of 70 dB is also missed at ff, 1.5 V,
+       -40 C, high passives (69.3 dB).
+     - rows ``sfdr``, ``sfdr_mc``, ``make crossings`` (doc/crossings.md)
+   * - C5
+     - tt, ss_cold, ff_hot: a finer time step moved the first circuit's SFDR by 4 to 7 dB.
+     - minor
+     - ``make convergence`` runs the sfdr bench as it is and with half the largest step and
+       reltol 1e-5. CONV_C5
+     - ``make convergence`` (doc/convergence.md)
+   * - C6
+     - Mismatch was checked only on settling, which it cannot spoil, while the match of the two
+       sides sets the even harmonics and the differential pedestal.
+     - minor
+     - Rows of the project's own over 10 fixed-seed samples at ss_cold, each sample held to
+       the limit: ``sfdr_mc`` (worst 67.8 dB) and ``pedestal_mc`` (worst 0.465 mV).
+       ss_cold is the slow, cold, low-supply corner that the specification sets. The worst
+       SFDR crossing (fs, 1.5 V, -40 C, low passives) is a corner of the configuration for the
+       nominal rows, not for mismatch, to keep CI near 30 minutes.
+     - rows ``sfdr_mc``, ``pedestal_mc``
+   * - C7
+     - ``scripts/stress.py`` flattened netlists with its own reader, which would also have to
+       read the extracted core.
+     - minor
+     - The devices come from ngspice's ``listing e`` of the same deck, for the schematic and the
+       extracted core alike, and the reader is gone. requirements.txt pins every package.
+     - ``stress``, tests/test_stress.py
+   * - C8
+     - tt, 125 C: the noise estimate (100 uV) read below the hold nodes' kT/C (104.3 uV).
+     - minor
+     - The kit's channel-noise model gives 0.87 to 0.92 of 4kT·Re(Z) for the conducting switch
+       (doc/failures.md). The bench measures the hold capacitance and prints ``vn_uv`` as the
+       larger of the estimate and kT/C, with a line naming the one taken. Extracted, ``vn_uv``
+       is 108.3 uV at worst.
+     - ``noise``
+   * - C9
+     - ff_cold_high: ``input_hold`` read the full-scale pedestal, because its reference came
+       before the sampling instant.
+     - minor
+     - The reference is taken after sampling and before the step, and a second run without the
+       step removes pedestal and droop. Extracted, the step's own share is 0.38 to 0.48 mV,
+       most of it the 0.22 fF from the input to the hold node in the drawn switch.
+     - row ``input_hold``
+   * - C10
+     - ff, 1.95 V, -40 C, supply ramp: diffusions 0.57 to 0.63 V above their floating wells.
+     - minor
+     - The stress bench prints the largest forward bias of every well that is not on a rail,
+       in the ramp and in operation (``jfwd_ramp_max``, ``jfwd_run_max``). On the drawn core,
+       extracted, the bias in operation is at most 0.393 V at the configuration's corners
+       (ff_hot), and at most 0.456 V over the crossings (ss, 1.5 V, -40 C, low passives), where
+       the kit's junction model gives well under 1 pA. In the ramp the vdd diffusion of
+       ``XMpreh`` is the path that charges the floating top-plate well, so it leads: 0.615 V at
+       ff_hot (at most 2.6 uA, about 50 fC in all), 0.727 V at ff, 1.95 V, -40 C (6 nA), and
+       over the crossings 0.952 V at sf, 1.5 V, -40 C, high passives (above 0.9 V for 10 ns,
+       at most 11 uA, about 0.1 pC). It flows only while the supply ramps and ends with the
+       first precharge, so it is kept.
+     - ``stress`` (``jfwd_ramp_max``, ``jfwd_run_max``)
    * - S1
      - 1.95 V, fast, -40 C, high capacitors, vin = 1.25 V: an up-kick capacitor onto ``latch``
        pushes it 0.40 V above the top plate and 2.08 V above the bottom plate as hold rises

@@ -254,11 +254,11 @@ BOOT = {
     "Mpgucas": ("nfet", 0.42, 0.15, "pre_g", "vdd", "pre_up"),
     "Mpgcas": ("nfet", 0.42, 0.15, "pre_g", "vdd", "pre_mid"),
     "Mpgd": ("nfet", 0.42, 0.15, "pre_mid", "hold", "bottom"),
-    "Mbot": ("nfet", 0.42, 0.5, "bottom", "hold", "vss"),
+    "Mbot": ("nfet", 0.42, 1, "bottom", "hold", "vss"),
     "Mfcas": ("nfet", 0.42, 0.15, "fast", "vdd", "fast_mid"),
     "Mfoff": ("nfet", 0.42, 0.15, "fast_mid", "hold", "vss"),
 
-    "switch": ("nfet", 1.2, 0.15, "vh", "gate", "vin"),
+    "switch": ("nfet_lvt", 1.2, 0.15, "vh", "gate", "vin"),
 }
 
 # Rows from the bottom: name, start from BOOT_X, elements, then the source and drain tracks below

@@ -25,7 +25,7 @@ XCdn fast kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * set = NOR(track_b, set_delay) is high from the track_b falling edge until set_delay has risen
 * through a starved switch, and is low for the rest of track. The slow input is on the outer
 * PMOS, so that the stack node is never left floating at vdd when track_b rises.
-XMdelay_starve delay_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the pulse length, about 8 ns at tt
+XMdelay_starve delay_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the pulse length, about 19 ns at tt, drawn
 XMdelay_p set_delay track_b delay_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCdelay_mid delay_mid vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XMdelay_n set_delay track_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -67,7 +67,7 @@ XMpgu vdd hold_b pre_up vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XMpgucas pre_g vdd pre_up vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold_b falls while pre_g is still at the top plate
 XMpgcas pre_g vdd pre_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpgd pre_mid hold bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMbot bottom hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow, so the plates and fast fall gently
+XMbot bottom hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow, so the plates and fast fall gently, and the bottom plate stays put while hold turns the switch off at ss_cold
 
 * fast held to vss through hold, cascoded against the boosted fast node
 XMfcas fast vdd fast_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -21,39 +21,57 @@ then, with the bottom plate, to vss. No device ever holds a boosted node against
 
 ## Results
 
-All figures come from the schematic netlists (the drawn core is not adopted yet), from `signoff run
-signoff/swath.toml` as `make test` runs it, with the benches of `benches/`. The three corners on
-the right are the project's own: two with the passives moved against the transistors, and the
-one with the fastest edges. Units are those of the limit. Figures in bold miss their limit and
-stand in `signoff/pending`, with the parts not built yet: the behavioural model, the digital
-sequencer and its flow and the planted faults.
+Every figure below is from the drawn core extracted by Magic (capacitance only), with the clock
+generator and the comparator load as schematics with estimated wire loads. They come from
+`signoff run signoff/swath.toml`, as `make test` runs it, with the benches of `benches/`. The
+three corners on the right are the project's own: two with the passives moved against the
+transistors, and the one with the fastest edges. Units are those of the limit. Empty cells are
+rows that do not run at that corner. What is not built yet (the behavioural model, the digital
+sequencer and its flow, and their planted faults) stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold, caps low | ff_hot, caps high | ff, 1.95 V, -40 C |
 |---|---|---|---|---|---|---|---|
-| Held error from power-up (function) | <= 1.95 mV | 0.236 | 0.191 | 0.223 | 0.204 | 0.228 | 0.402 |
-| SFDR, 968.75 kHz, 64 samples | >= 66 dB | 72.7 | 68 | 79.4 | 70.4 | 84 | 76.5 |
-| Settling error, 2 V step, 200 ns | <= 1 mV | 0.00023 | 0.00017 | 0.0087 | 0.00019 | 0.0064 | 7.4e-05 |
+| Held error from power-up (function) | <= 1.95 mV | 0.096 | 0.431 | 0.325 | 0.479 | 0.280 | 0.053 |
+| SFDR, 968.75 kHz, 64 samples | >= 66 dB | 82.4 | 93.7 | 89.5 | 76.0 | 101.3 | 98.5 |
+| SFDR, 10 mismatch samples, worst | >= 66 dB |  | 67.8 |  |  |  |  |
+| Settling error, 2 V step, 200 ns | <= 1 mV | 0.00018 | 0.00055 | 0.0149 | 0.00048 | 0.0076 | 7.7e-05 |
 | Settling, 30 mismatch samples, share met | >= 0.933 |  | 1 (30 of 30) |  |  |  |  |
-| Pedestal variation | <= 1 mV | 0.366 | 0.33 | 0.334 | 0.356 | 0.145 | 0.7 |
-| Device voltage, peaks included | <= 1.98 V |  |  | **2.05** |  | **2.09** | **2.09** |
-| Gate-bulk voltage while off | <= 1.98 V |  |  | 1.95 |  |  |  |
-| Sampled noise at 125 C (.noise estimate) | <= 150 uV | 100 | 94.5 | 107 | 106 | 94.8 | 100 |
-| Supply power, 1.8 V, 27 C | <= 10 uW | 1.51 |  |  |  |  |  |
-| k·VDD plus step lag (own rows) | <= 1.90 V |  |  | 1.6 |  | 1.69 |  |
-| Step 10 ns after clk falls (own row) | <= 0.5 mV | 0.186 | 0.169 | 0.154 | 0.179 | 0.0657 | 0.352 |
+| Pedestal variation | <= 1 mV | 0.180 | 0.440 | 0.584 | 0.678 | 0.421 | 0.079 |
+| Pedestal, 10 mismatch samples, worst | <= 1 mV |  | 0.465 |  |  |  |  |
+| Device voltage, peaks included | <= 1.98 V |  |  | 1.975 |  | 1.975 | 1.977 |
+| Gate-bulk voltage while off | <= 1.98 V |  |  | 1.953 |  |  |  |
+| Sampled noise at 125 C (larger of .noise estimate and kT/C) | <= 150 uV | 101.9 | 96.5 | 108.2 | 108.3 | 96.4 | 102.0 |
+| Supply power, 1.8 V, 27 C | <= 10 uW | 5.35 |  |  |  |  |  |
+| k·VDD plus step lag (own rows) | <= 1.90 V |  |  | 1.818 |  | 1.891 |  |
+| Step 10 ns after clk falls (own row) | <= 0.5 mV | 0.417 | 0.373 | 0.470 | 0.470 | 0.373 | 0.417 |
+| Gate with clk idle at power-up (own row) | <= 50 mV | 0.0002 | 0.0002 | 0.078 | 0.0002 | 0.078 | 0.0001 |
 
-The `boot_block` bench (schematic, `signoff sim signoff/swath.toml boot_block`) gives the
-switch a VGS of 1.52 to 1.59 V at tt, 1.32 to 1.39 V at ss_cold and 1.52 to 1.59 V at ff_hot over
-the input range (k = 0.85, 0.88 and 0.78). The gate rises with a time constant of 4.7 ns at tt,
-3.1 ns at ff_hot and 11.6 ns at ss_cold, and falls to the bottom plate in 0.19 to 0.64 ns. The
-sampling instant is 0.51 to 1.64 ns after the clk falling edge.
+The noise figure is kT/C of the hold nodes at every corner, because the kit's channel-noise model
+puts the `.noise` estimate 4 to 5 % below it (doc/failures.md). The worst crossings of process,
+supply, temperature and passives are in doc/crossings.md, with the drawn core extracted.
 
-![Held samples against the source, schematic, tt](doc/held_tt.png)
+Extraction costs boost, and with it margin. The table compares the same netlists with the core
+as schematic (`signoff sim ... --schematic`) and extracted, one run each.
 
-The plot above is `scripts/plot_held.py` on the `function` bench of that run (schematic, tt).
-The SFDR margin at ss_cold is small, and the figures move by several dB with small changes of the
-bootstrap; the remaining distortion is the track-mode delay through Ron(vin) of the plain
-switch (doc/failures.md).
+| Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted |
+|---|---|---|---|---|
+| k (boot_block) | 0.880 | 0.798 | 0.879 | 0.813 |
+| Gate rise time constant, ns | 3.7 | 5.4 | 11.7 | 17.5 |
+| Sampling instant after clk, ns | 0.78 to 0.85 | 1.89 to 2.18 | 1.60 to 1.72 | 6.59 to 6.92 |
+| SFDR, dB | 91.1 | 82.4 | 80.1 | 93.7 |
+| Pedestal variation, mV | 0.073 | 0.180 | 0.016 | 0.440 |
+| Supply power, uW | 3.44 | 5.35 |  |  |
+
+At ss_cold the drawn load on `fast` leaves the turn-off kick too weak to flip the latch alone,
+and the switch opens when `hold` rises through `XMfoff`, about 6.6 ns after clk falls. That
+instant is set by a clock edge rather than by the kick, and there the extracted SFDR is higher
+than the schematic's. The drawn gate and fast wiring that reaches the hold node sets most of the
+extracted pedestal (doc/failures.md).
+
+![Held samples against the source, drawn core extracted, tt](doc/held_tt.png)
+
+The plot above is `make` (`scripts/plot_held.py` on the `function` bench at tt, drawn core
+extracted).
 
 ## Running it
 
@@ -101,16 +119,26 @@ yet, is to raise its sample flag one system clock (25 ns) after `clk` falls.
 | swath | spice/swath.spice | clock generator and core |
 | swath_clkgen | spice/swath_clkgen.spice | static-CMOS two-phase non-overlapping generator |
 | swath_core | spice/swath_core.spice | two bootstraps, two plain-body switches, two hold capacitors |
-| swath_boot | spice/swath_boot.spice | flying capacitor, plate-supplied latch, gate driver, precharge |
-| swath_switch | spice/swath_switch.spice | sampling NMOS, W = 1.2 um, body on vss |
+| swath_boot | spice/swath_boot.spice | flying capacitor, plate-supplied latch, local kick driver and set pulse, gate driver, precharge |
+| swath_switch | spice/swath_switch.spice | low-VT sampling NMOS, W = 1 um, body on vss |
 | swath_switch_dnw | spice/swath_switch_dnw.spice | sampling NMOS in deep n-well, W = 0.5 um, body on the bottom plate |
 | swath_cmp_load | spice/swath_cmp_load.spice | comparator input pair held in reset, a bench load |
 
 The body of the sampling switch is on vss by default. The variant with its body in an isolated
 p-well tied to the bootstrap bottom plate (`spice/swath_core_dnw.spice`, `spice/swath_dnw.spice`)
-keeps VT flat over the input, but its hold-side junction varies the pedestal by 2.1 mV at tt
-and is forward-biased by 0.72 V at track start, and its SFDR at tt is 63 dB, so it is kept as an
-option (doc/body_options.md, schematic runs of `make body-options`).
+keeps VT flat over the input. On the first bootstrap circuit its hold-side junction varied the
+pedestal by 2.1 mV at tt and was forward-biased by 0.72 V at track start, and its SFDR at tt was
+63 dB, so it is kept as an option and is not drawn (doc/body_options.md, schematic runs of
+`make body-options` on that circuit).
+
+At the sampling edge a local inverter on `track_b` kicks the fast node of the latch down through
+`XCdn`. `XMlp` then lifts the latch to the top plate and `XMgb` pulls the gate to the bottom
+plate. At track start a pulse from NOR(`track_b`, `set_delay`) sets the latch through the
+cascoded `XMon`, while the same kick, now rising, carries `fast` up to the top plate so that
+`XMlp` stops conducting. The gate rises through two short PMOS gated from the bottom plate, which
+keep the gate-drain voltage of the switch within the stress limit while the hold node catches
+up. In hold, `hold` holds `fast` and the bottom plate at vss and `pre_g` lets the top plate
+precharge to vdd.
 
 The benches are in `benches/`, the measurement scripts in `scripts/` and their tests in `tests/`.
 Design failures met on the way are in doc/failures.md, and the review of the plan, with the bench
@@ -122,67 +150,60 @@ The core is drawn by `layout/core.py` with gdstk as one flat cell, `swath_core`,
 about the vertical axis so that both sides see the same coupling. The clock lines and vdd enter at
 the bottom edge on the axis as mirrored pairs of met1 lines, in the order track, vdd, track_b,
 hold, hold_b from the axis outwards, and their met2 tracks cross the axis and join each pair. No
-device of the core takes track any more (the kick driver runs from track_b), so its line is only
-the port. From the axis outwards each side holds its hold capacitor, the sampling switch in a p+
-guard ring, three device rows of the bootstrap, the risers and a column with Cb above Cbg. The
-hold capacitor's met3 plate is vss and runs on over the axis, so it shields the clock tracks
-beneath it from the hold node. Every MIM has its capm plate on the node of the schematic's first
-terminal and its met3 plate on the stiffer one.
+device of the core takes track (the kick driver runs from track_b), so its line is only the
+port. From the axis outwards each side holds its hold capacitor, a 4.7 um gap, the sampling switch
+in a p+ guard ring, three device rows of the bootstrap, the risers and a column with Cb above
+Cbg. The hold capacitor's met3 plate is vss and runs on over the axis, so it shields the clock
+tracks beneath it from the hold node. Every MIM has its capm plate on the node of the schematic's
+first terminal and its met3 plate on the stiffer one.
 
 ![Drawn core](doc/layout.png)
 
 The bottom row holds the kick driver and the set pulse generator, with their PMOS in an n-well on
 vdd. The middle row starts with the switch and holds the NMOS of the latch, the set and input
 devices and the pre_g network. The top row holds the PMOS on the top plate in one floating n-well
-tied to top, beside Cb. The two wells are a row apart. The small capacitors sit next to the nets
-that they load: Cgb left of the top row, between the short gate track and the bottom plate, and
-Cdn, Cdelay and Cdelay_mid over the kick driver and the set pulse devices, whose tracks their vss
-and kick plates cover.
+tied to top, beside Cb. The small capacitors sit next to the nets that they load: Cgb left of the
+top row, between the short gate track and the bottom plate, and Cdn, Cdelay and Cdelay_mid over
+the kick driver and the set pulse devices, whose tracks their vss and kick plates cover.
 
 The devices are listed in one table at the top of the script (`BOOT`), placed in rows (`ROWS`)
 and joined by met2 tracks in the listed order, with met1 stubs from the terminals. Devices in
 series whose inner node goes nowhere else share one diffusion, and the 3 um devices are drawn as
 two fingers. Nets that appear above and below a row are joined by met1 risers, either in a gap
 left in the row (`^NET` in `ROWS`) or beyond the rows (`RISERS`). The capacitors, their pads and
-the tracks they reach are placed by `CAPS`. The band orders follow the extraction:
+the tracks they reach are placed by `CAPS`. The band orders and the gap follow the extraction:
 
 - latch and fast are never neighbours, because the coupling between them works against the latch
   when it flips.
+- vdd runs between hold and hold_b. Side by side they coupled 10.9 fF, and `hold_b`, which
+  switches one stage earlier, pushed `hold` up to 0.12 V past vdd.
 - track_b runs between vss and a short net, not beside another clock or a long logic net.
-- set and fast are joined in the rows, so that their tracks stop short of the riser column. Every
-  fF on fast takes from the kick that Cdn passes at track start, and set must fall quickly at the
-  end of the set pulse.
+- The gap between the hold capacitor and the rows keeps the gate and fast wiring, which fall by
+  the input voltage after sampling, 0.09 fF and 0.05 fF from the hold node. At 0.19 fF and
+  0.10 fF they made a pedestal of 1.1 mV with low capacitors (doc/failures.md).
 
 | Figure | Value |
 |---|---|
-| Size | 125.62 x 24.50 um (3078 um2) |
+| Size | 141.62 x 24.50 um (3470 um2) |
 | DRC, KLayout deck and Magic full rules | no errors |
-| LVS against the schematic without its `Cw_*` lines | match |
-| Extracted wiring on gatep, gaten | 5.4 fF |
-| on top (xbp_top, xbn_top) | 27.0 fF, 18.6 fF of it to bottom |
-| on bottomp, bottomn | 44.6 fF, 15.9 fF of it to vss |
-| on latch, fast | 11.4 fF, 14.3 fF |
-| on kick | 8.3 fF |
-| on vhp, vhn | 47.2 fF, nearly all to vss |
-| on track_b, hold, hold_b | 28.0 fF, 30.8 fF, 25.6 fF, both sides together |
+| LVS against the schematic | match |
+| Extracted wiring on gatep, gaten | 5.3 fF |
+| on top | 31.7 fF, 23.1 fF of it to bottom |
+| on bottom | 50.2 fF, 16.7 fF of it to vss |
+| on latch, fast, kick | 12.1 fF, 14.9 fF, 8.5 fF |
+| on vhp, vhn | 47.4 fF, nearly all to vss |
+| from gate, fast and vin to the hold node | 0.091 fF, 0.051 fF, 0.22 fF |
+| on track_b, hold, hold_b | 30.2 fF, 29.1 fF, 27.1 fF, both sides together |
+| between hold and hold_b | 1.8 fF |
 
-The figures come from `signoff run signoff/swath_core.toml -D schematics=build/lvs`, where
-`build/lvs` holds the three schematics without their estimated wire loads (`make
-lvs-schematics`), and from the capacitors of `build/extracted/swath_core.spice`. The two sides
-agree within 0.002 fF on every net. Magic counts the met4 over each capm as wiring to the met3
-plate, which is most of the load on vh and between top and bottom. The configuration judges the
-core alone with the `core_settle` bench (the settling stimulus, clocks from `swath_clkgen`):
-
-| core_settle | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| extracted, `signoff run` above | 0.00017 mV | 0.013 mV | 0.053 mV |
-| schematic, `signoff sim signoff/swath_core.toml core_settle --schematic` | 0.00024 mV | 0.00079 mV | 0.0095 mV |
-
-The limit is 1 mV. The extracted error at ff_hot is larger because the drawn wiring on fast,
-latch and set lowers the boost that the top plate keeps through track, and with it VGS.
+The figures come from `signoff run signoff/swath_core.toml` and the capacitors of its extracted
+netlist (`build/signoff/swath_core/netlists/swath_core.spice`). Magic counts the met4 over each
+capm as wiring to the met3 plate, which is most of the load on vh and between top and bottom.
+The configuration judges the core alone with the `core_settle` bench (the settling stimulus,
+clocks from `swath_clkgen`). Its error is 0.00018 mV at tt, 0.00055 mV at ss_cold and 0.0149 mV at
+ff_hot, extracted, against a limit of 1 mV.
 
     make layout          # build/layout/swath_core.gds
     make layout-png      # doc/layout.png
     make layout-cells    # each device alone through DRC and extraction
-    make lvs-schematics  # build/lvs, the core's schematics without Cw_* lines
-    signoff run signoff/swath_core.toml -D schematics=build/lvs
+    signoff run signoff/swath_core.toml

@@ -7,101 +7,103 @@ and 125 C) and both passive corners (res and cap both low or both high), 32 corn
 reference. A corner name reads process, supply, temperature and passives
 (`fs_1v95_hot_caphigh`).
 
-Every figure is from the schematic netlists, default body option, no mismatch. A figure of bench
-B at corner C comes from `signoff sim build/design/crossings/crossings.toml B --corner C
---samples 0`, run in build/design/crossings/runs/B/C. The rows missed are those that signoff sim
-reported as missed or not measured for these figures at that corner, whatever corners the row
-itself names. Stretch rows are left out. A dash is a run that gave no figure.
+Every figure is from the extracted drawn core, with the clock generator and the load as
+schematics, default body option, no mismatch. A figure of bench B at corner C comes from
+`signoff sim build/design/crossings/RUN/crossings.toml B --corner C --samples 0`, run in
+build/design/crossings/RUN/runs/B/C, where RUN names the netlist and a digest of the sources.
+The rows missed are those that signoff sim reported as missed or not measured for these figures
+at that corner, whatever corners the row itself names. Stretch rows are left out. A dash is a
+run that gave no figure.
 
 ## Figures
 
 | Corner | sfdr sfdr_db | stress v_max | stress vgb_off_max | stress jfwd_ramp_max | stress jfwd_run_max | pedestal var_mv | settle err_mv | Rows missed |
 |---|---|---|---|---|---|---|---|---|
-| tt | 72.73 | 1.974 | 1.8 | 0.5664 | 0.2495 | 0.3656 | 0.000235 | - |
-| ss_1v5_cold_caplow | 70.44 | 1.801 | 1.58 | 0.8819 | 0.2334 | 0.3558 | 0.000194 | - |
-| ss_1v5_cold_caphigh | 67.96 | 1.828 | 1.59 | 0.8811 | 0.2412 | 0.3297 | 0.000169 | - |
-| ss_1v5_hot_caplow | 70.99 | 1.791 | 1.605 | 0.4564 | 0.2079 | 0.136 | 0.000548 | - |
-| ss_1v5_hot_caphigh | 76.98 | 1.877 | 1.619 | 0.4569 | 0.2002 | 0.041 | 0.000447 | - |
-| ss_1v95_cold_caplow | 62.41 | 2.087 | 1.95 | 0.7382 | 0.2893 | 0.7067 | 0.000155 | sfdr, stress, stress_caphigh, stress_cold |
-| ss_1v95_cold_caphigh | 73.21 | 2.157 | 1.95 | 0.7778 | 0.2895 | 0.5392 | 0.000177 | stress, stress_caphigh, stress_cold |
-| ss_1v95_hot_caplow | 73.58 | 2.054 | 1.95 | 0.4777 | 0.2261 | 0.1966 | 0.000688 | stress, stress_caphigh, stress_cold |
-| ss_1v95_hot_caphigh | 78.4 | 2.182 | 1.95 | 0.4781 | 0.2217 | 0.0935 | 0.00032 | stress, stress_caphigh, stress_cold |
-| ff_1v5_cold_caplow | 64.56 | 1.7 | 1.582 | 0.7375 | 0.2464 | 0.5695 | 0.000219 | sfdr |
-| ff_1v5_cold_caphigh | 75.54 | 1.748 | 1.598 | 0.7484 | 0.2554 | 0.3373 | 0.000248 | - |
-| ff_1v5_hot_caplow | 74.78 | 1.72 | 1.623 | 0.3689 | 0.1949 | 0.1817 | 0.006091 | - |
-| ff_1v5_hot_caphigh | 78.75 | 1.786 | 1.621 | 0.3709 | 0.2014 | 0.0722 | 0.004488 | - |
-| ff_1v95_cold_caplow | 67.89 | 2.084 | 1.95 | 0.6244 | 0.2868 | 0.8931 | 7.1e-05 | stress, stress_caphigh, stress_cold |
-| ff_1v95_cold_caphigh | 80.57 | 2.13 | 1.95 | 0.6349 | 0.2962 | 0.6042 | 7.5e-05 | stress, stress_caphigh, stress_cold |
-| ff_1v95_hot_caplow | 79.44 | 2.049 | 1.95 | 0.4118 | 0.2164 | 0.3343 | 0.008669 | stress, stress_caphigh, stress_cold |
-| ff_1v95_hot_caphigh | 84 | 2.086 | 1.95 | 0.4124 | 0.2255 | 0.1446 | 0.006357 | stress, stress_caphigh, stress_cold |
-| sf_1v5_cold_caplow | 67.05 | 1.747 | 1.591 | 0.8944 | 0.2976 | 0.3833 | 0.000174 | - |
-| sf_1v5_cold_caphigh | 63.56 | 1.776 | 1.59 | 0.8849 | 0.3073 | 0.5281 | 0.000168 | sfdr |
-| sf_1v5_hot_caplow | 65.63 | 1.787 | 1.61 | 0.4221 | 0.2278 | 0.4025 | 0.000351 | sfdr |
-| sf_1v5_hot_caphigh | 73.23 | 1.828 | 1.629 | 0.4288 | 0.2367 | 0.128 | 0.000327 | - |
-| sf_1v95_cold_caplow | 67.78 | 2.096 | 1.95 | 0.7661 | 0.3407 | 1.353 | 3.3e-05 | stress, stress_caphigh, stress_cold, pedestal |
-| sf_1v95_cold_caphigh | 75.81 | 2.14 | 1.95 | 0.7953 | 0.3381 | 0.6719 | 3.1e-05 | stress, stress_caphigh, stress_cold |
-| sf_1v95_hot_caplow | 73.66 | 2.091 | 1.95 | 0.4589 | 0.2478 | 0.61 | 0.000239 | stress, stress_caphigh, stress_cold |
-| sf_1v95_hot_caphigh | 81.07 | 2.151 | 1.95 | 0.4611 | 0.2592 | 0.1961 | 0.000199 | stress, stress_caphigh, stress_cold |
-| fs_1v5_cold_caplow | 74.18 | 1.787 | 1.576 | 0.838 | 0.1974 | 0.3458 | 0.000245 | - |
-| fs_1v5_cold_caphigh | 86.93 | 1.828 | 1.582 | 0.8487 | 0.2029 | 0.1809 | 0.000221 | - |
-| fs_1v5_hot_caplow | 46.18 | 1.591 | 1.609 | 0.3861 | 0.3209 | 0.0871 | 0.1094 | sfdr |
-| fs_1v5_hot_caphigh | 86.23 | 1.836 | 1.617 | 0.3959 | 0.1662 | 0.0173 | 0.007263 | - |
-| fs_1v95_cold_caplow | 73.07 | 2.078 | 1.95 | 0.6688 | 0.2539 | 0.5301 | 0.0002 | stress, stress_caphigh, stress_cold |
-| fs_1v95_cold_caphigh | 77.76 | 2.144 | 1.95 | 0.6568 | 0.2567 | 0.4364 | 0.000271 | stress, stress_caphigh, stress_cold |
-| fs_1v95_hot_caplow | 79.46 | 2.039 | 1.95 | 0.4136 | 0.3752 | 0.0093 | 0.02827 | stress, stress_caphigh, stress_cold |
-| fs_1v95_hot_caphigh | 81.23 | 2.106 | 1.95 | 0.4219 | 0.1976 | 0.0466 | 0.01402 | stress, stress_caphigh, stress_cold |
+| tt | 82.42 | 1.837 | 1.8 | 0.6477 | 0.3412 | 0.18 | 0.000178 | - |
+| ss_1v5_cold_caplow | 75.98 | 1.671 | 1.526 | 0.9161 | 0.4564 | 0.6784 | 0.000481 | - |
+| ss_1v5_cold_caphigh | 93.65 | 1.753 | 1.531 | 0.9209 | 0.4549 | 0.4399 | 0.000547 | - |
+| ss_1v5_hot_caplow | 74.81 | 1.657 | 1.548 | 0.5166 | 0.4112 | 0.4678 | 0.001087 | - |
+| ss_1v5_hot_caphigh | 83.34 | 1.72 | 1.548 | 0.5448 | 0.4212 | 0.1988 | 0.001035 | - |
+| ss_1v95_cold_caplow | 81.19 | 1.998 | 1.95 | 0.8285 | 0.3563 | 0.199 | 5.2e-05 | stress, stress_caphigh, stress_cold |
+| ss_1v95_cold_caphigh | 81.03 | 1.998 | 1.95 | 0.8386 | 0.3816 | 0.322 | 4.9e-05 | stress, stress_caphigh, stress_cold |
+| ss_1v95_hot_caplow | 84.44 | 1.979 | 1.95 | 0.5645 | 0.338 | 0.6915 | 0.000527 | - |
+| ss_1v95_hot_caphigh | 101.5 | 2.008 | 1.95 | 0.541 | 0.3367 | 0.1965 | 0.000235 | stress, stress_caphigh, stress_cold |
+| ff_1v5_cold_caplow | 91.69 | 1.593 | 1.545 | 0.7876 | 0.3987 | 0.5773 | 0.000418 | - |
+| ff_1v5_cold_caphigh | 69.31 | 1.741 | 1.548 | 0.8284 | 0.4183 | 0.357 | 0.000453 | - |
+| ff_1v5_hot_caplow | 85.11 | 1.557 | 1.549 | 0.5961 | 0.3864 | 0.2357 | 0.008341 | - |
+| ff_1v5_hot_caphigh | 88.76 | 1.619 | 1.549 | 0.6055 | 0.3925 | 0.0712 | 0.00419 | - |
+| ff_1v95_cold_caplow | 90.8 | 1.978 | 1.95 | 0.7216 | 0.3722 | 0.2655 | 7.3e-05 | - |
+| ff_1v95_cold_caphigh | 98.03 | 1.977 | 1.95 | 0.7317 | 0.3471 | 0.2118 | 7.6e-05 | - |
+| ff_1v95_hot_caplow | 89.53 | 1.975 | 1.953 | 0.6151 | 0.3928 | 0.5837 | 0.01485 | - |
+| ff_1v95_hot_caphigh | 101.3 | 1.975 | 1.954 | 0.5506 | 0.3439 | 0.4212 | 0.007627 | - |
+| sf_1v5_cold_caplow | 71.7 | 1.638 | 1.536 | 0.9471 | 0.4295 | 0.6966 | 0.000391 | - |
+| sf_1v5_cold_caphigh | 75.68 | 1.693 | 1.526 | 0.9524 | 0.4326 | 0.4432 | 0.000432 | - |
+| sf_1v5_hot_caplow | 76.41 | 1.612 | 1.548 | 0.5333 | 0.3998 | 0.3591 | 0.000864 | - |
+| sf_1v5_hot_caphigh | 83.81 | 1.675 | 1.548 | 0.571 | 0.4067 | 0.1288 | 0.00086 | - |
+| sf_1v95_cold_caplow | 79.66 | 1.978 | 1.95 | 0.8807 | 0.3704 | 0.4267 | 9.2e-05 | - |
+| sf_1v95_cold_caphigh | 88.72 | 1.978 | 1.95 | 0.8884 | 0.3811 | 0.1645 | 9.7e-05 | - |
+| sf_1v95_hot_caplow | 81.69 | 1.974 | 1.952 | 0.6064 | 0.3743 | 1.228 | 0.000417 | pedestal |
+| sf_1v95_hot_caphigh | 92.83 | 1.974 | 1.953 | 0.5713 | 0.3234 | 0.4697 | 0.00027 | - |
+| fs_1v5_cold_caplow | 67.45 | 1.697 | 1.526 | 0.758 | 0.4193 | 0.6138 | 0.000492 | - |
+| fs_1v5_cold_caphigh | 75.36 | 1.902 | 1.548 | 0.7714 | 0.4398 | 0.4428 | 0.000545 | - |
+| fs_1v5_hot_caplow | 71.65 | 1.614 | 1.549 | 0.3818 | 0.3955 | 0.3366 | 0.01279 | - |
+| fs_1v5_hot_caphigh | 75.16 | 1.673 | 1.549 | 0.4655 | 0.4027 | 0.1606 | 0.006107 | - |
+| fs_1v95_cold_caplow | 79.31 | 1.993 | 1.95 | 0.7283 | 0.3566 | 0.4249 | 0.000102 | stress, stress_caphigh, stress_cold |
+| fs_1v95_cold_caphigh | 84.73 | 1.993 | 1.95 | 0.6448 | 0.3599 | 0.0621 | 0.000104 | stress, stress_caphigh, stress_cold |
+| fs_1v95_hot_caplow | 94.39 | 1.98 | 1.95 | 0.5744 | 0.3548 | 0.269 | 0.02081 | stress, stress_caphigh, stress_cold |
+| fs_1v95_hot_caphigh | 100.3 | 1.98 | 1.95 | 0.5141 | 0.3199 | 0.2262 | 0.01038 | - |
 
 ## Worst of each figure
 
 | Figure | Worst | Corner |
 |---|---|---|
-| sfdr sfdr_db | 46.18 | fs_1v5_hot_caplow |
-| stress v_max | 2.182 | ss_1v95_hot_caphigh |
-| stress vgb_off_max | 1.95 | ss_1v95_hot_caplow |
-| stress jfwd_ramp_max | 0.8944 | sf_1v5_cold_caplow |
-| stress jfwd_run_max | 0.3752 | fs_1v95_hot_caplow |
-| pedestal var_mv | 1.353 | sf_1v95_cold_caplow |
-| settle err_mv | 0.1094 | fs_1v5_hot_caplow |
+| sfdr sfdr_db | 67.45 | fs_1v5_cold_caplow |
+| stress v_max | 2.008 | ss_1v95_hot_caphigh |
+| stress vgb_off_max | 1.954 | ff_1v95_hot_caphigh |
+| stress jfwd_ramp_max | 0.9524 | sf_1v5_cold_caphigh |
+| stress jfwd_run_max | 0.4564 | ss_1v5_cold_caplow |
+| pedestal var_mv | 1.228 | sf_1v95_hot_caplow |
+| settle err_mv | 0.02081 | fs_1v95_hot_caplow |
 
 ## Rows missed
 
-- pedestal: sf_1v95_cold_caplow
-- sfdr: ss_1v95_cold_caplow, ff_1v5_cold_caplow, sf_1v5_cold_caphigh, sf_1v5_hot_caplow, fs_1v5_hot_caplow
-- stress: ss_1v95_cold_caplow, ss_1v95_cold_caphigh, ss_1v95_hot_caplow, ss_1v95_hot_caphigh, ff_1v95_cold_caplow, ff_1v95_cold_caphigh, ff_1v95_hot_caplow, ff_1v95_hot_caphigh, sf_1v95_cold_caplow, sf_1v95_cold_caphigh, sf_1v95_hot_caplow, sf_1v95_hot_caphigh, fs_1v95_cold_caplow, fs_1v95_cold_caphigh, fs_1v95_hot_caplow, fs_1v95_hot_caphigh
-- stress_caphigh: ss_1v95_cold_caplow, ss_1v95_cold_caphigh, ss_1v95_hot_caplow, ss_1v95_hot_caphigh, ff_1v95_cold_caplow, ff_1v95_cold_caphigh, ff_1v95_hot_caplow, ff_1v95_hot_caphigh, sf_1v95_cold_caplow, sf_1v95_cold_caphigh, sf_1v95_hot_caplow, sf_1v95_hot_caphigh, fs_1v95_cold_caplow, fs_1v95_cold_caphigh, fs_1v95_hot_caplow, fs_1v95_hot_caphigh
-- stress_cold: ss_1v95_cold_caplow, ss_1v95_cold_caphigh, ss_1v95_hot_caplow, ss_1v95_hot_caphigh, ff_1v95_cold_caplow, ff_1v95_cold_caphigh, ff_1v95_hot_caplow, ff_1v95_hot_caphigh, sf_1v95_cold_caplow, sf_1v95_cold_caphigh, sf_1v95_hot_caplow, sf_1v95_hot_caphigh, fs_1v95_cold_caplow, fs_1v95_cold_caphigh, fs_1v95_hot_caplow, fs_1v95_hot_caphigh
+- pedestal: sf_1v95_hot_caplow
+- stress: ss_1v95_cold_caplow, ss_1v95_cold_caphigh, ss_1v95_hot_caphigh, fs_1v95_cold_caplow, fs_1v95_cold_caphigh, fs_1v95_hot_caplow
+- stress_caphigh: ss_1v95_cold_caplow, ss_1v95_cold_caphigh, ss_1v95_hot_caphigh, fs_1v95_cold_caplow, fs_1v95_cold_caphigh, fs_1v95_hot_caplow
+- stress_cold: ss_1v95_cold_caplow, ss_1v95_cold_caphigh, ss_1v95_hot_caphigh, fs_1v95_cold_caplow, fs_1v95_cold_caphigh, fs_1v95_hot_caplow
 
 ## The kit's other model set
 
 signoff simulates the combined models. The `.lib` call of libs.tech/ngspice/sky130.lib.spice
 loads the other set, whose fs and sf corners differ most from the combined ones. For each skewed
 process at both supply and temperature ends, with typical passives, the boot_block and function
-decks that signoff sim wrote (build/design/crossings/runs/B/C/spec/B/*/run.sp) were rerun by
+decks that signoff sim wrote (build/design/crossings/RUN/runs/B/C/spec/B/*/run.sp) were rerun by
 ngspice with that `.lib` call in place of the combined models, in
-build/design/crossings/runs/B_lib/C. The function figure of those runs is `scripts/function.py
---skip 5e-6` on their output. The combined runs are judged by signoff sim (their misses are
-listed above), and the `.lib` runs are not judged at all.
+build/design/crossings/RUN/runs/B_lib/C. The function figure of those runs is
+`scripts/function.py --skip 5e-6` on their output. The combined runs are judged by signoff sim
+(their misses are listed above), and the `.lib` runs are not judged at all.
 
 | Corner | Model set | boot_block k | boot_block tau_rise_ns | boot_block t_sample_ns | boot_block fall_margin_ns | boot_block vgd_step_v | function err_mv |
 |---|---|---|---|---|---|---|---|
-| fs_1v5_cold | combined | 0.8631 | 7.882 | 1.221 | 0.868 | 1.375 | 0.1674 |
-| fs_1v5_cold | .lib | 0.8571 | 7.805 | 1.236 | 0.549 | 1.364 | 0.2011 |
-| fs_1v5_hot | combined | 0.7864 | 7.244 | 1.072 | 0.937 | 1.266 | 0.3162 |
-| fs_1v5_hot | .lib | -0.2272 | 58.15 | 0.867 | -0.125 | 0.8214 | 607.6 |
-| fs_1v95_cold | combined | 0.8266 | 3.445 | 0.671 | 0.478 | 1.683 | 0.2923 |
-| fs_1v95_cold | .lib | 0.8382 | 3.149 | 0.596 | 0.403 | 1.705 | 0.1742 |
-| fs_1v95_hot | combined | 0.6651 | 5.146 | 0.597 | 0.944 | 1.383 | 0.2863 |
-| fs_1v95_hot | .lib | 0.5098 | 10.68 | 1.007 | -0.201 | 1.138 | 0.7759 |
-| sf_1v5_cold | combined | 0.8748 | 12.33 | 1.497 | 0.736 | 1.386 | 0.234 |
-| sf_1v5_cold | .lib | 0.8737 | 13.29 | 1.651 | 0.703 | 1.383 | 0.2816 |
-| sf_1v5_hot | combined | 0.8505 | 8.623 | 0.914 | 1.419 | 1.352 | 0.2084 |
-| sf_1v5_hot | .lib | 0.8557 | 9.265 | 0.954 | 1.475 | 1.357 | 0.3529 |
-| sf_1v95_cold | combined | 0.8645 | 3.885 | 0.766 | 0.548 | 1.755 | 0.4412 |
-| sf_1v95_cold | .lib | 0.8542 | 4.415 | 0.751 | 0.629 | 1.734 | 0.6132 |
-| sf_1v95_hot | combined | 0.8449 | 4.192 | 0.627 | 1.239 | 1.719 | 0.2306 |
-| sf_1v95_hot | .lib | 0.8513 | 4.555 | 0.636 | 1.334 | 1.73 | 0.4635 |
+| fs_1v5_cold | combined | 0.7825 | 10.32 | - | - | 1.405 | 0.2716 |
+| fs_1v5_cold | .lib | 0.7257 | 12.24 | 4.017 | -1.313 | 1.278 | 0.3934 |
+| fs_1v5_hot | combined | 0.7545 | 6.329 | - | - | 1.407 | 0.2645 |
+| fs_1v5_hot | .lib | 0.7277 | 5.183 | 2.736 | -0.498 | 1.347 | 0.4972 |
+| fs_1v95_cold | combined | 0.8069 | 3.947 | - | - | 1.863 | 0.1079 |
+| fs_1v95_cold | .lib | 0.7817 | 3.619 | 1.325 | 0.41 | 1.818 | 0.1397 |
+| fs_1v95_hot | combined | 0.775 | 3.554 | - | - | 1.889 | 0.1798 |
+| fs_1v95_hot | .lib | 0.75 | 2.844 | 1.223 | 0.931 | 1.837 | 0.2412 |
+| sf_1v5_cold | combined | 0.8 | 20.87 | - | - | 1.465 | 0.4567 |
+| sf_1v5_cold | .lib | 0.8128 | 18.38 | 6.78 | -2.001 | 1.496 | 0.6059 |
+| sf_1v5_hot | combined | 0.7708 | 9.55 | - | - | 1.466 | 0.1097 |
+| sf_1v5_hot | .lib | 0.7856 | 11.27 | 3.611 | 0.354 | 1.499 | 0.1879 |
+| sf_1v95_cold | combined | 0.8171 | 5.552 | - | - | 1.867 | 0.1539 |
+| sf_1v95_cold | .lib | 0.8282 | 5.417 | 3.157 | -0.701 | 1.864 | 0.6973 |
+| sf_1v95_hot | combined | 0.7832 | 4.612 | - | - | 1.899 | 0.3665 |
+| sf_1v95_hot | .lib | 0.792 | 5.404 | 1.731 | 1.177 | 1.9 | 0.5606 |
 
-The result files of these tables hold 1.8 h of simulation, one ngspice thread a case. `make
-crossings` runs at most four cases at a time and skips every case whose result file
-(build/design/crossings/results) is there, so delete those files to run the cases again.
+The result files of these tables hold 2.9 h of simulation, one ngspice thread a case. `make
+crossings` skips every case whose result file (build/design/crossings/RUN/results) is there. A
+change to any netlist, bench, layout or configuration gives a new RUN folder, so old results are
+never reused.
 

@@ -159,9 +159,9 @@ ties `fast`, and with it the top plate, to `kick` at vdd, so it takes charge in 
 vin from Cb. The boost before sampling then fell by 0.17 V per volt of vin, against 0.12 V. A
 strong `XMfp` (1/0.15 um) held the down-kick back and left the boost near zero at vin = 1.25 V.
 
-The fix was `XMres` of 0.42/0.5 um (rise time constant 18 ns at ss_cold) and Cb of 18 x 14 um
-for more boost with low capacitors. SFDR is 95.3 dB at ss_cold and 74.8 dB with low
-capacitors there (runs of the committed core, extracted).
+The fix was `XMres` of 0.42/0.5 um (rise time constant 17.5 ns at ss_cold) and Cb of 18 x 14 um
+for more boost with low capacitors. With the later changes below, SFDR is 93.7 dB at ss_cold and
+76.0 dB with low capacitors there (`signoff run signoff/swath.toml`, extracted).
 
 ## Device stress of 2.33 V on the gate-rise PMOS, drawn core
 
@@ -204,3 +204,14 @@ the switch's gate wiring 1 to 3 um from its edge, and the rest on the met4 tab f
 the switch drain. The bootstrap rows now start 4 um further from the hold capacitor (`BOOT_X`),
 which leaves 0.09 fF (gate) and 0.05 fF (fast). The pedestal variation is 0.68 mV with low
 capacitors at ss_cold, 0.44 mV at ss_cold and 0.18 mV at tt.
+
+## SFDR of 62 dB with mismatch at the worst crossing
+
+`make crossings` on the drawn core put the lowest SFDR at fs, 1.5 V, -40 C with low passives,
+67.4 dB, and that crossing became the corner `fs_cold_caplow`. Ten mismatch samples there gave
+62.3 to 70.2 dB, seven of them below the limit. The slow NMOS at 1.5 V and -40 C leaves the plain
+switch little overdrive at the top of the range, and mismatch between the two sides stops the
+even harmonics from cancelling. Edits of the extracted netlist at that corner gave 72.4 dB for
+Cb of 20 x 14 um (which breaks the step-lag row with high capacitors), 70.9 dB for a 1.5 um
+switch (more pedestal), 66.6 and 66.0 dB for a slower `XMbot`, and 83.0 dB for the low-VT switch
+at 1.2 um and 86.1 dB at 1 um. The switch is now `nfet_01v8_lvt`, 1 um wide.
