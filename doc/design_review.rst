@@ -40,7 +40,7 @@ schematic runs otherwise, with the bench and corner named beside them.
      - serious
      - k is set from the simulated step lag (P3 below). On the drawn core, extracted, k is 0.80
        at tt, 0.81 at ss_cold and 0.74 at ff_hot, and the gate rises through two short PMOS in
-       series (``XMres_a``, ``XMres_b``) with a time constant of 5.4 ns at tt, 3.1 ns at ff_hot
+       series (``XMres_a``, ``XMres_b``) with a time constant of 5.5 ns at tt, 3.2 ns at ff_hot
        and 17.5 ns at ss_cold.
      - ``boot_block`` (``vgd_step_v``, ``tau_rise_ns``), project row ``step_lag``, ``stress``
    * - R4
@@ -116,7 +116,7 @@ schematic runs otherwise, with the bench and corner named beside them.
      - A boost of 1.75 V plus the step lag of the switch exceeds 1.98 V at ff_hot.
      - serious
      - Fixed. k was set from the simulated ff_hot step lag. The gate-drain voltage under a
-       full-scale step in track is 1.82 V at ff_hot and 1.89 V at ff_hot with high capacitors
+       full-scale step in track is 1.79 V at ff_hot and 1.87 V at ff_hot with high capacitors
        (drawn core, extracted).
      - ``boot_block`` (``vgd_step_v``), project rows ``step_lag`` and ``step_lag_caphigh``
    * - P4
@@ -139,8 +139,11 @@ schematic runs otherwise, with the bench and corner named beside them.
        hold. ``XMinp`` is 1.5 um. On the drawn core the largest device voltage is 1.975 V at
        ff_hot, 1.975 V with high capacitors and 1.977 V at ff, 1.95 V, -40 C, each at a clock
        generator output. The drawn wiring first added peaks of its own, each fixed in turn
-       (doc/failures.md).
-     - rows ``stress``, ``stress_caphigh``, ``stress_cold`` (extracted), ``make crossings``
+       (doc/failures.md). Over the crossings, stress exceeds 1.98 V at ss and fs with 1.95 V, up
+       to 1.998 V. The row ``stress_slow`` (1.989 V at ss, 1.95 V, 125 C, high passives) and
+       signoff/pending keep those open.
+     - rows ``stress``, ``stress_caphigh``, ``stress_cold``, ``stress_slow`` (extracted),
+       ``make crossings``
    * - C2
      - ff, 1.95 V, -40 C, low capacitors: the old turn-off kick lifted the bottom plate by 120 to
        136 mV before the gate fell (65.3 dB). sf, 1.95 V, -40 C: ``track_b`` crossed 70 ps
@@ -151,7 +154,7 @@ schematic runs otherwise, with the bench and corner named beside them.
        ``latch``, ``XMgb`` takes the gate to the bottom plate. Only the kick capacitor's own
        charge reaches the plates. When the kick alone is too weak to flip the latch (ss, cold),
        ``hold`` does it through ``XMfoff``, a clock edge, not a race. SFDR on the drawn core
-       is 82.4 dB at tt, 93.7 dB at ss_cold and 76.0 dB at ss_cold with low capacitors.
+       is 81.3 dB at tt, 74.3 dB at ss_cold and 69.4 dB at ss_cold with low capacitors.
      - rows ``sfdr``, ``sfdr_mc``, ``boot_block`` (``t_sample_ns`` at both ends of the range),
        ``make crossings``
    * - C3
@@ -160,9 +163,9 @@ schematic runs otherwise, with the bench and corner named beside them.
      - serious
      - The set is a pulse at track start on a 3 um cascoded ``XMon``, and the up-kick carries
        ``fast`` towards the top plate during it, so ``XMlp`` stops conducting. With the
-       kit's ``.lib`` models, drawn core extracted, k is 0.73 to 0.78 at every fs crossing of
-       supply and temperature and 0.79 to 0.83 at sf, and the held error from power-up is at
-       most 0.50 mV at fs and 0.70 mV at sf.
+       kit's ``.lib`` models, drawn core extracted, k is 0.72 to 0.78 at every fs crossing of
+       supply and temperature and 0.78 to 0.83 at sf, and the held error from power-up is at
+       most 0.30 mV at fs and 0.82 mV at sf.
      - ``make crossings`` (``.lib`` runs of ``boot_block`` and ``function`` at fs and sf),
        ``boot_block``
    * - C4
@@ -170,29 +173,34 @@ schematic runs otherwise, with the bench and corner named beside them.
      - serious
      - The drawn core first gave 63.8 dB at ss_cold and 25.5 dB with low capacitors, because
        the drawn load on ``fast`` and ``latch`` slowed the kick and a 46 ns gate rise left the
-       boost short. ``XMres`` is now 2 x 0.42/0.5 um and Cb 18 x 14 um (doc/failures.md). The
-       worst extracted figure at the configuration's corners is 76.0 dB (ss_cold, low
-       capacitors), and 10 mismatch samples at ss_cold reach 67.8 dB at worst. Over the 32 crossings,
-       extracted, the lowest is 67.45 dB (fs, 1.5 V, -40 C, low passives), now the corner
-       ``fs_cold_caplow`` of the configuration. The aim of 70 dB is also missed at ff, 1.5 V,
-       -40 C, high passives (69.3 dB).
-     - rows ``sfdr``, ``sfdr_mc``, ``make crossings`` (doc/crossings.md)
+       boost short. ``XMres`` is now 2 x 0.42/0.5 um and Cb 18 x 14 um (doc/failures.md).
+       The crossings then put the lowest SFDR at fs, 1.5 V, -40 C with low passives (67.4 dB,
+       62.3 dB with mismatch). The switch is now low-VT (``nfet_01v8_lvt``, 1.2 um) and
+       ``XMbot`` slower. The worst extracted SFDR at the configuration's corners is then
+       66.97 dB at fs, 1.5 V, -40 C with high passives, the lowest crossing, which is the corner
+       ``fs_cold_caphigh``. There 10 mismatch samples give 65.8 dB at worst, two of them below
+       the limit (signoff/pending), and at ss_cold 72.0 dB. The aim of 70 dB is also missed at
+       ss_cold with low capacitors (69.4 dB), at ff, 1.5 V, -40 C with high passives (67.7 dB)
+       and at ss, 1.5 V, 125 C with low passives (68.5 dB).
+     - rows ``sfdr``, ``sfdr_mc``, ``sfdr_mc_crossing``, ``make crossings``
+       (doc/crossings.md)
    * - C5
      - tt, ss_cold, ff_hot: a finer time step moved the first circuit's SFDR by 4 to 7 dB.
      - minor
      - ``make convergence`` runs the sfdr bench as it is and with half the largest step and
-       reltol 1e-5. CONV_C5
+       reltol 1e-5, on the drawn core extracted. The figure moves by +0.06 dB at tt,
+       -0.21 dB at ss_cold and -0.47 dB at ``fs_cold_caphigh`` (the lowest crossing), all
+       within 0.5 dB.
      - ``make convergence`` (doc/convergence.md)
    * - C6
      - Mismatch was checked only on settling, which it cannot spoil, while the match of the two
        sides sets the even harmonics and the differential pedestal.
      - minor
      - Rows of the project's own over 10 fixed-seed samples at ss_cold, each sample held to
-       the limit: ``sfdr_mc`` (worst 67.8 dB) and ``pedestal_mc`` (worst 0.465 mV).
-       ss_cold is the slow, cold, low-supply corner that the specification sets. The worst
-       SFDR crossing (fs, 1.5 V, -40 C, low passives) is a corner of the configuration for the
-       nominal rows, not for mismatch, to keep CI near 30 minutes.
-     - rows ``sfdr_mc``, ``pedestal_mc``
+       the limit: ``sfdr_mc`` (worst 72.0 dB) and ``pedestal_mc`` (worst 0.511 mV) at ss_cold,
+       and ``sfdr_mc_crossing`` (worst 65.8 dB, missed) at the worst SFDR crossing, fs, 1.5 V,
+       -40 C with high passives (``fs_cold_caphigh``).
+     - rows ``sfdr_mc``, ``sfdr_mc_crossing``, ``pedestal_mc``
    * - C7
      - ``scripts/stress.py`` flattened netlists with its own reader, which would also have to
        read the extracted core.
@@ -206,7 +214,7 @@ schematic runs otherwise, with the bench and corner named beside them.
      - The kit's channel-noise model gives 0.87 to 0.92 of 4kT·Re(Z) for the conducting switch
        (doc/failures.md). The bench measures the hold capacitance and prints ``vn_uv`` as the
        larger of the estimate and kT/C, with a line naming the one taken. Extracted, ``vn_uv``
-       is 108.3 uV at worst.
+       is 108.4 uV at worst, kT/C at every corner.
      - ``noise``
    * - C9
      - ff_cold_high: ``input_hold`` read the full-scale pedestal, because its reference came
@@ -221,13 +229,13 @@ schematic runs otherwise, with the bench and corner named beside them.
      - minor
      - The stress bench prints the largest forward bias of every well that is not on a rail,
        in the ramp and in operation (``jfwd_ramp_max``, ``jfwd_run_max``). On the drawn core,
-       extracted, the bias in operation is at most 0.393 V at the configuration's corners
-       (ff_hot), and at most 0.456 V over the crossings (ss, 1.5 V, -40 C, low passives), where
-       the kit's junction model gives well under 1 pA. In the ramp the vdd diffusion of
-       ``XMpreh`` is the path that charges the floating top-plate well, so it leads: 0.615 V at
-       ff_hot (at most 2.6 uA, about 50 fC in all), 0.727 V at ff, 1.95 V, -40 C (6 nA), and
-       over the crossings 0.952 V at sf, 1.5 V, -40 C, high passives (above 0.9 V for 10 ns,
-       at most 11 uA, about 0.1 pC). It flows only while the supply ramps and ends with the
+       extracted, the bias in operation is at most 0.370 V at the configuration's corners
+       (ff_hot), and at most 0.470 V over the crossings (ss, 1.5 V, -40 C, low passives), where at -40 C the kit's junction
+       model gives well under 1 pA. In the ramp the vdd diffusion of ``XMpreh`` is the path that
+       charges the floating top-plate well, so it leads: 0.583 V at ff_hot (above 0.5 V for
+       5 ns, at most 2 uA, a few tens of fC in all), 0.694 V at ff, 1.95 V, -40 C (about 2 nA),
+       and 0.928 V over the crossings (sf, 1.5 V, -40 C, high passives, at most about 5 uA
+       by the same model). It flows only while the supply ramps and ends with the
        first precharge, so it is kept.
      - ``stress`` (``jfwd_ramp_max``, ``jfwd_run_max``)
    * - S1

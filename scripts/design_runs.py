@@ -49,7 +49,7 @@ KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice"
 KIT_RESCAP = "$PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_{0}__cap_{0}{1}.spice"
 
 # convergence: the sfdr bench as it is, and with half the time step and a tenfold reltol
-CONVERGENCE_CORNERS = ["tt", "ss_cold", "ss_cold_caplow"]
+CONVERGENCE_CORNERS = ["tt", "ss_cold", "fs_cold_caphigh"]
 TIGHT_RELTOL = "1e-5"
 CONVERGENCE_AIM_DB = 0.5
 

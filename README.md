@@ -4,8 +4,8 @@ SWATH is a differential bootstrapped track-and-hold for the 10-bit telemetry SAR
 power-management chip on SKY130 (`sky130A`). It samples at 2 MS/s from one supply of 1.5 to
 1.95 V over -40 to 125 C, with a full scale of 2 Vpp differential around 0.75 V, and drives the
 comparator input pair of the converter. It uses only 1.8 V devices and cap_mim_m3_1. Each
-sampling switch is an NMOS whose gate is bootstrapped to vin + k·VDD in track, so its VGS does
-not move with the input. The gate is switched by a latch supplied from the two plates of the
+sampling switch is a low-VT NMOS whose gate is bootstrapped to vin + k·VDD in track, so its VGS
+does not move with the input. The gate is switched by a latch supplied from the two plates of the
 flying capacitor, which first pulls the gate to the bottom plate at the sampling edge and only
 then, with the bottom plate, to vss. No device ever holds a boosted node against a rail.
 
@@ -24,27 +24,29 @@ then, with the bottom plate, to vss. No device ever holds a boosted node against
 Every figure below is from the drawn core extracted by Magic (capacitance only), with the clock
 generator and the comparator load as schematics with estimated wire loads. They come from
 `signoff run signoff/swath.toml`, as `make test` runs it, with the benches of `benches/`. The
-three corners on the right are the project's own: two with the passives moved against the
-transistors, and the one with the fastest edges. Units are those of the limit. Empty cells are
-rows that do not run at that corner. What is not built yet (the behavioural model, the digital
-sequencer and its flow, and their planted faults) stands in `signoff/pending`.
+first three corners are the specification's. The others are the project's own: two with the
+passives moved against the transistors, the one with the fastest edges, and the worst crossings
+of doc/crossings.md for SFDR, pedestal and stress. Units are those of the limit, and empty cells
+are rows that do not run at that corner. Figures in bold miss their limit and stand in
+`signoff/pending`, with what is not built yet (the behavioural model, the digital sequencer and
+its flow, and their planted faults).
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_cold, caps low | ff_hot, caps high | ff, 1.95 V, -40 C |
-|---|---|---|---|---|---|---|---|
-| Held error from power-up (function) | <= 1.95 mV | 0.096 | 0.431 | 0.325 | 0.479 | 0.280 | 0.053 |
-| SFDR, 968.75 kHz, 64 samples | >= 66 dB | 82.4 | 93.7 | 89.5 | 76.0 | 101.3 | 98.5 |
-| SFDR, 10 mismatch samples, worst | >= 66 dB |  | 67.8 |  |  |  |  |
-| Settling error, 2 V step, 200 ns | <= 1 mV | 0.00018 | 0.00055 | 0.0149 | 0.00048 | 0.0076 | 7.7e-05 |
-| Settling, 30 mismatch samples, share met | >= 0.933 |  | 1 (30 of 30) |  |  |  |  |
-| Pedestal variation | <= 1 mV | 0.180 | 0.440 | 0.584 | 0.678 | 0.421 | 0.079 |
-| Pedestal, 10 mismatch samples, worst | <= 1 mV |  | 0.465 |  |  |  |  |
-| Device voltage, peaks included | <= 1.98 V |  |  | 1.975 |  | 1.975 | 1.977 |
-| Gate-bulk voltage while off | <= 1.98 V |  |  | 1.953 |  |  |  |
-| Sampled noise at 125 C (larger of .noise estimate and kT/C) | <= 150 uV | 101.9 | 96.5 | 108.2 | 108.3 | 96.4 | 102.0 |
-| Supply power, 1.8 V, 27 C | <= 10 uW | 5.35 |  |  |  |  |  |
-| k·VDD plus step lag (own rows) | <= 1.90 V |  |  | 1.818 |  | 1.891 |  |
-| Step 10 ns after clk falls (own row) | <= 0.5 mV | 0.417 | 0.373 | 0.470 | 0.470 | 0.373 | 0.417 |
-| Gate with clk idle at power-up (own row) | <= 50 mV | 0.0002 | 0.0002 | 0.078 | 0.0002 | 0.078 | 0.0001 |
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold, caps low | ff_hot, caps high | ff, 1.95 V, -40 C | fs, 1.5 V, -40 C, caps high | sf, 1.95 V, 125 C, caps low | ss, 1.95 V, 125 C, caps high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Held error from power-up (function) | <= 1.95 mV | 0.118 | 0.541 | 0.301 | 0.625 | 0.244 | 0.080 | 0.276 | 0.661 | 0.146 |
+| SFDR, 968.75 kHz, 64 samples | >= 66 dB | 81.3 | 74.3 | 88.6 | 69.4 | 97.2 | 103.7 | 66.97 | 80.8 | 95.4 |
+| SFDR, 10 mismatch samples, worst | >= 66 dB |  | 72.0 |  |  |  |  | **65.8** |  |  |
+| Settling error, 2 V step, 200 ns | <= 1 mV | 0.00017 | 0.00056 | 0.0152 | 0.00049 | 0.0078 | 7.1e-05 | 0.00055 | 0.00043 | 0.00024 |
+| Settling, 30 mismatch samples, share met | >= 0.933 |  | 1 (30 of 30) |  |  |  |  |  |  |  |
+| Pedestal variation | <= 1 mV | 0.268 | 0.477 | 0.529 | 0.727 | 0.362 | 0.143 | 0.467 | **1.269** | 0.132 |
+| Pedestal, 10 mismatch samples, worst | <= 1 mV |  | 0.511 |  |  |  |  |  |  |  |
+| Device voltage, peaks included | <= 1.98 V |  |  | 1.975 |  | 1.975 | 1.977 |  |  | **1.989** |
+| Gate-bulk voltage while off | <= 1.98 V |  |  | 1.953 |  |  |  |  |  |  |
+| Sampled noise at 125 C (larger of .noise estimate and kT/C) | <= 150 uV | 101.8 | 96.5 | 108.1 | 108.3 | 96.4 | 101.9 | 96.6 | 107.7 | 96.3 |
+| Supply power, 1.8 V, 27 C | <= 10 uW | 5.39 |  |  |  |  |  |  |  |  |
+| k·VDD plus step lag (own rows) | <= 1.90 V |  |  | 1.793 |  | 1.867 |  |  |  |  |
+| Step 10 ns after clk falls (own row) | <= 0.5 mV | 0.417 | 0.373 | 0.470 | 0.470 | 0.374 | 0.417 | 0.373 | 0.468 | 0.372 |
+| Gate with clk idle at power-up (own row) | <= 50 mV | 0.0003 | 0.0002 | 0.098 | 0.0002 | 0.098 | 0.0001 | 0.0002 | 0.005 | 0.006 |
 
 The noise figure is kT/C of the hold nodes at every corner, because the kit's channel-noise model
 puts the `.noise` estimate 4 to 5 % below it (doc/failures.md). The worst crossings of process,
@@ -55,18 +57,17 @@ as schematic (`signoff sim ... --schematic`) and extracted, one run each.
 
 | Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted |
 |---|---|---|---|---|
-| k (boot_block) | 0.880 | 0.798 | 0.879 | 0.813 |
-| Gate rise time constant, ns | 3.7 | 5.4 | 11.7 | 17.5 |
-| Sampling instant after clk, ns | 0.78 to 0.85 | 1.89 to 2.18 | 1.60 to 1.72 | 6.59 to 6.92 |
-| SFDR, dB | 91.1 | 82.4 | 80.1 | 93.7 |
-| Pedestal variation, mV | 0.073 | 0.180 | 0.016 | 0.440 |
-| Supply power, uW | 3.44 | 5.35 |  |  |
+| k (boot_block) | 0.879 | 0.797 | 0.879 | 0.813 |
+| Gate rise time constant, ns | 3.7 | 5.5 | 11.7 | 17.5 |
+| Sampling instant after clk, ns | 0.78 to 0.85 | 1.94 to 2.23 | 1.60 to 1.72 | 6.68 to 6.98 |
+| SFDR, dB | 91.2 | 81.3 | 77.5 | 74.3 |
+| Pedestal variation, mV | 0.039 | 0.268 | 0.074 | 0.477 |
+| Supply power, uW | 3.46 | 5.39 |  |  |
 
 At ss_cold the drawn load on `fast` leaves the turn-off kick too weak to flip the latch alone,
-and the switch opens when `hold` rises through `XMfoff`, about 6.6 ns after clk falls. That
-instant is set by a clock edge rather than by the kick, and there the extracted SFDR is higher
-than the schematic's. The drawn gate and fast wiring that reaches the hold node sets most of the
-extracted pedestal (doc/failures.md).
+and the switch opens when `hold` rises through `XMfoff`, about 6.7 ns after clk falls. That
+instant is set by a clock edge rather than by the kick. The drawn gate and fast wiring that
+reaches the hold node sets most of the extracted pedestal (doc/failures.md).
 
 ![Held samples against the source, drawn core extracted, tt](doc/held_tt.png)
 
@@ -120,7 +121,7 @@ yet, is to raise its sample flag one system clock (25 ns) after `clk` falls.
 | swath_clkgen | spice/swath_clkgen.spice | static-CMOS two-phase non-overlapping generator |
 | swath_core | spice/swath_core.spice | two bootstraps, two plain-body switches, two hold capacitors |
 | swath_boot | spice/swath_boot.spice | flying capacitor, plate-supplied latch, local kick driver and set pulse, gate driver, precharge |
-| swath_switch | spice/swath_switch.spice | low-VT sampling NMOS, W = 1 um, body on vss |
+| swath_switch | spice/swath_switch.spice | low-VT sampling NMOS, W = 1.2 um, body on vss |
 | swath_switch_dnw | spice/swath_switch_dnw.spice | sampling NMOS in deep n-well, W = 0.5 um, body on the bottom plate |
 | swath_cmp_load | spice/swath_cmp_load.spice | comparator input pair held in reset, a bench load |
 

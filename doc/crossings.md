@@ -19,51 +19,51 @@ run that gave no figure.
 
 | Corner | sfdr sfdr_db | stress v_max | stress vgb_off_max | stress jfwd_ramp_max | stress jfwd_run_max | pedestal var_mv | settle err_mv | Rows missed |
 |---|---|---|---|---|---|---|---|---|
-| tt | 82.42 | 1.837 | 1.8 | 0.6477 | 0.3412 | 0.18 | 0.000178 | - |
-| ss_1v5_cold_caplow | 75.98 | 1.671 | 1.526 | 0.9161 | 0.4564 | 0.6784 | 0.000481 | - |
-| ss_1v5_cold_caphigh | 93.65 | 1.753 | 1.531 | 0.9209 | 0.4549 | 0.4399 | 0.000547 | - |
-| ss_1v5_hot_caplow | 74.81 | 1.657 | 1.548 | 0.5166 | 0.4112 | 0.4678 | 0.001087 | - |
-| ss_1v5_hot_caphigh | 83.34 | 1.72 | 1.548 | 0.5448 | 0.4212 | 0.1988 | 0.001035 | - |
-| ss_1v95_cold_caplow | 81.19 | 1.998 | 1.95 | 0.8285 | 0.3563 | 0.199 | 5.2e-05 | stress, stress_caphigh, stress_cold |
-| ss_1v95_cold_caphigh | 81.03 | 1.998 | 1.95 | 0.8386 | 0.3816 | 0.322 | 4.9e-05 | stress, stress_caphigh, stress_cold |
-| ss_1v95_hot_caplow | 84.44 | 1.979 | 1.95 | 0.5645 | 0.338 | 0.6915 | 0.000527 | - |
-| ss_1v95_hot_caphigh | 101.5 | 2.008 | 1.95 | 0.541 | 0.3367 | 0.1965 | 0.000235 | stress, stress_caphigh, stress_cold |
-| ff_1v5_cold_caplow | 91.69 | 1.593 | 1.545 | 0.7876 | 0.3987 | 0.5773 | 0.000418 | - |
-| ff_1v5_cold_caphigh | 69.31 | 1.741 | 1.548 | 0.8284 | 0.4183 | 0.357 | 0.000453 | - |
-| ff_1v5_hot_caplow | 85.11 | 1.557 | 1.549 | 0.5961 | 0.3864 | 0.2357 | 0.008341 | - |
-| ff_1v5_hot_caphigh | 88.76 | 1.619 | 1.549 | 0.6055 | 0.3925 | 0.0712 | 0.00419 | - |
-| ff_1v95_cold_caplow | 90.8 | 1.978 | 1.95 | 0.7216 | 0.3722 | 0.2655 | 7.3e-05 | - |
-| ff_1v95_cold_caphigh | 98.03 | 1.977 | 1.95 | 0.7317 | 0.3471 | 0.2118 | 7.6e-05 | - |
-| ff_1v95_hot_caplow | 89.53 | 1.975 | 1.953 | 0.6151 | 0.3928 | 0.5837 | 0.01485 | - |
-| ff_1v95_hot_caphigh | 101.3 | 1.975 | 1.954 | 0.5506 | 0.3439 | 0.4212 | 0.007627 | - |
-| sf_1v5_cold_caplow | 71.7 | 1.638 | 1.536 | 0.9471 | 0.4295 | 0.6966 | 0.000391 | - |
-| sf_1v5_cold_caphigh | 75.68 | 1.693 | 1.526 | 0.9524 | 0.4326 | 0.4432 | 0.000432 | - |
-| sf_1v5_hot_caplow | 76.41 | 1.612 | 1.548 | 0.5333 | 0.3998 | 0.3591 | 0.000864 | - |
-| sf_1v5_hot_caphigh | 83.81 | 1.675 | 1.548 | 0.571 | 0.4067 | 0.1288 | 0.00086 | - |
-| sf_1v95_cold_caplow | 79.66 | 1.978 | 1.95 | 0.8807 | 0.3704 | 0.4267 | 9.2e-05 | - |
-| sf_1v95_cold_caphigh | 88.72 | 1.978 | 1.95 | 0.8884 | 0.3811 | 0.1645 | 9.7e-05 | - |
-| sf_1v95_hot_caplow | 81.69 | 1.974 | 1.952 | 0.6064 | 0.3743 | 1.228 | 0.000417 | pedestal |
-| sf_1v95_hot_caphigh | 92.83 | 1.974 | 1.953 | 0.5713 | 0.3234 | 0.4697 | 0.00027 | - |
-| fs_1v5_cold_caplow | 67.45 | 1.697 | 1.526 | 0.758 | 0.4193 | 0.6138 | 0.000492 | - |
-| fs_1v5_cold_caphigh | 75.36 | 1.902 | 1.548 | 0.7714 | 0.4398 | 0.4428 | 0.000545 | - |
-| fs_1v5_hot_caplow | 71.65 | 1.614 | 1.549 | 0.3818 | 0.3955 | 0.3366 | 0.01279 | - |
-| fs_1v5_hot_caphigh | 75.16 | 1.673 | 1.549 | 0.4655 | 0.4027 | 0.1606 | 0.006107 | - |
-| fs_1v95_cold_caplow | 79.31 | 1.993 | 1.95 | 0.7283 | 0.3566 | 0.4249 | 0.000102 | stress, stress_caphigh, stress_cold |
-| fs_1v95_cold_caphigh | 84.73 | 1.993 | 1.95 | 0.6448 | 0.3599 | 0.0621 | 0.000104 | stress, stress_caphigh, stress_cold |
-| fs_1v95_hot_caplow | 94.39 | 1.98 | 1.95 | 0.5744 | 0.3548 | 0.269 | 0.02081 | stress, stress_caphigh, stress_cold |
-| fs_1v95_hot_caphigh | 100.3 | 1.98 | 1.95 | 0.5141 | 0.3199 | 0.2262 | 0.01038 | - |
+| tt | 81.35 | 1.833 | 1.8 | 0.6215 | 0.33 | 0.2676 | 0.000168 | - |
+| ss_1v5_cold_caplow | 69.41 | 1.65 | 1.518 | 0.8765 | 0.4702 | 0.727 | 0.000492 | - |
+| ss_1v5_cold_caphigh | 74.28 | 1.745 | 1.526 | 0.8837 | 0.4415 | 0.4766 | 0.000555 | - |
+| ss_1v5_hot_caplow | 68.54 | 1.629 | 1.548 | 0.5177 | 0.3899 | 0.5521 | 0.001082 | - |
+| ss_1v5_hot_caphigh | 75.09 | 1.69 | 1.549 | 0.538 | 0.3992 | 0.2708 | 0.001031 | - |
+| ss_1v95_cold_caplow | 80.19 | 1.998 | 1.95 | 0.7947 | 0.3394 | 0.2426 | 4.3e-05 | stress, stress_caphigh, stress_cold, stress_slow |
+| ss_1v95_cold_caphigh | 80.07 | 1.998 | 1.95 | 0.8042 | 0.3705 | 0.4261 | 4.2e-05 | stress, stress_caphigh, stress_cold, stress_slow |
+| ss_1v95_hot_caplow | 83.32 | 1.979 | 1.95 | 0.5393 | 0.3175 | 0.7064 | 0.000548 | - |
+| ss_1v95_hot_caphigh | 95.39 | 1.989 | 1.95 | 0.5238 | 0.3236 | 0.1322 | 0.000238 | stress, stress_caphigh, stress_cold, stress_slow |
+| ff_1v5_cold_caplow | 76.73 | 1.562 | 1.547 | 0.7369 | 0.3892 | 0.6452 | 0.000426 | - |
+| ff_1v5_cold_caphigh | 67.73 | 1.727 | 1.548 | 0.7708 | 0.4087 | 0.3794 | 0.000457 | - |
+| ff_1v5_hot_caplow | 81.01 | 1.525 | 1.549 | 0.5237 | 0.3578 | 0.3161 | 0.008505 | - |
+| ff_1v5_hot_caphigh | 84.98 | 1.58 | 1.549 | 0.5095 | 0.3622 | 0.1305 | 0.004209 | - |
+| ff_1v95_cold_caplow | 90.99 | 1.978 | 1.95 | 0.7062 | 0.355 | 0.3252 | 6.9e-05 | - |
+| ff_1v95_cold_caphigh | 99.97 | 1.977 | 1.95 | 0.6978 | 0.3366 | 0.1247 | 7.4e-05 | - |
+| ff_1v95_hot_caplow | 88.61 | 1.975 | 1.953 | 0.5835 | 0.3697 | 0.5286 | 0.01523 | - |
+| ff_1v95_hot_caphigh | 97.23 | 1.975 | 1.954 | 0.5228 | 0.3238 | 0.3615 | 0.00777 | - |
+| sf_1v5_cold_caplow | 70.25 | 1.597 | 1.531 | 0.9219 | 0.4424 | 0.7588 | 0.000392 | - |
+| sf_1v5_cold_caphigh | 72.98 | 1.651 | 1.521 | 0.928 | 0.4276 | 0.4885 | 0.000436 | - |
+| sf_1v5_hot_caplow | 72.91 | 1.577 | 1.548 | 0.5322 | 0.3743 | 0.4366 | 0.00086 | - |
+| sf_1v5_hot_caphigh | 78.93 | 1.641 | 1.548 | 0.5673 | 0.3803 | 0.2017 | 0.000855 | - |
+| sf_1v95_cold_caplow | 79.54 | 1.978 | 1.95 | 0.8575 | 0.357 | 0.436 | 9e-05 | - |
+| sf_1v95_cold_caphigh | 88.34 | 1.978 | 1.95 | 0.8662 | 0.3712 | 0.2525 | 9.2e-05 | - |
+| sf_1v95_hot_caplow | 80.77 | 1.974 | 1.952 | 0.5833 | 0.3559 | 1.269 | 0.000428 | pedestal |
+| sf_1v95_hot_caphigh | 92.89 | 1.974 | 1.953 | 0.5544 | 0.309 | 0.4228 | 0.000269 | - |
+| fs_1v5_cold_caplow | 84.7 | 1.69 | 1.533 | 0.6725 | 0.4081 | 0.6536 | 0.00051 | - |
+| fs_1v5_cold_caphigh | 66.97 | 1.895 | 1.542 | 0.6849 | 0.4259 | 0.4673 | 0.000553 | - |
+| fs_1v5_hot_caplow | 82.72 | 1.582 | 1.549 | 0.449 | 0.3725 | 0.4197 | 0.01302 | - |
+| fs_1v5_hot_caphigh | 87.32 | 1.641 | 1.549 | 0.47 | 0.3793 | 0.2281 | 0.006184 | - |
+| fs_1v95_cold_caplow | 82.56 | 1.993 | 1.95 | 0.7328 | 0.3361 | 0.4642 | 0.000101 | stress, stress_caphigh, stress_cold, stress_slow |
+| fs_1v95_cold_caphigh | 84.89 | 1.993 | 1.95 | 0.6092 | 0.3489 | 0.0966 | 0.000104 | stress, stress_caphigh, stress_cold, stress_slow |
+| fs_1v95_hot_caplow | 92.43 | 1.98 | 1.95 | 0.539 | 0.3411 | 0.1961 | 0.02138 | stress, stress_caphigh, stress_cold, stress_slow |
+| fs_1v95_hot_caphigh | 97.1 | 1.98 | 1.95 | 0.486 | 0.3051 | 0.1652 | 0.0106 | - |
 
 ## Worst of each figure
 
 | Figure | Worst | Corner |
 |---|---|---|
-| sfdr sfdr_db | 67.45 | fs_1v5_cold_caplow |
-| stress v_max | 2.008 | ss_1v95_hot_caphigh |
+| sfdr sfdr_db | 66.97 | fs_1v5_cold_caphigh |
+| stress v_max | 1.998 | ss_1v95_cold_caplow |
 | stress vgb_off_max | 1.954 | ff_1v95_hot_caphigh |
-| stress jfwd_ramp_max | 0.9524 | sf_1v5_cold_caphigh |
-| stress jfwd_run_max | 0.4564 | ss_1v5_cold_caplow |
-| pedestal var_mv | 1.228 | sf_1v95_hot_caplow |
-| settle err_mv | 0.02081 | fs_1v95_hot_caplow |
+| stress jfwd_ramp_max | 0.928 | sf_1v5_cold_caphigh |
+| stress jfwd_run_max | 0.4702 | ss_1v5_cold_caplow |
+| pedestal var_mv | 1.269 | sf_1v95_hot_caplow |
+| settle err_mv | 0.02138 | fs_1v95_hot_caplow |
 
 ## Rows missed
 
@@ -71,6 +71,7 @@ run that gave no figure.
 - stress: ss_1v95_cold_caplow, ss_1v95_cold_caphigh, ss_1v95_hot_caphigh, fs_1v95_cold_caplow, fs_1v95_cold_caphigh, fs_1v95_hot_caplow
 - stress_caphigh: ss_1v95_cold_caplow, ss_1v95_cold_caphigh, ss_1v95_hot_caphigh, fs_1v95_cold_caplow, fs_1v95_cold_caphigh, fs_1v95_hot_caplow
 - stress_cold: ss_1v95_cold_caplow, ss_1v95_cold_caphigh, ss_1v95_hot_caphigh, fs_1v95_cold_caplow, fs_1v95_cold_caphigh, fs_1v95_hot_caplow
+- stress_slow: ss_1v95_cold_caplow, ss_1v95_cold_caphigh, ss_1v95_hot_caphigh, fs_1v95_cold_caplow, fs_1v95_cold_caphigh, fs_1v95_hot_caplow
 
 ## The kit's other model set
 
@@ -85,24 +86,24 @@ build/design/crossings/RUN/runs/B_lib/C. The function figure of those runs is
 
 | Corner | Model set | boot_block k | boot_block tau_rise_ns | boot_block t_sample_ns | boot_block fall_margin_ns | boot_block vgd_step_v | function err_mv |
 |---|---|---|---|---|---|---|---|
-| fs_1v5_cold | combined | 0.7825 | 10.32 | - | - | 1.405 | 0.2716 |
-| fs_1v5_cold | .lib | 0.7257 | 12.24 | 4.017 | -1.313 | 1.278 | 0.3934 |
-| fs_1v5_hot | combined | 0.7545 | 6.329 | - | - | 1.407 | 0.2645 |
-| fs_1v5_hot | .lib | 0.7277 | 5.183 | 2.736 | -0.498 | 1.347 | 0.4972 |
-| fs_1v95_cold | combined | 0.8069 | 3.947 | - | - | 1.863 | 0.1079 |
-| fs_1v95_cold | .lib | 0.7817 | 3.619 | 1.325 | 0.41 | 1.818 | 0.1397 |
-| fs_1v95_hot | combined | 0.775 | 3.554 | - | - | 1.889 | 0.1798 |
-| fs_1v95_hot | .lib | 0.75 | 2.844 | 1.223 | 0.931 | 1.837 | 0.2412 |
-| sf_1v5_cold | combined | 0.8 | 20.87 | - | - | 1.465 | 0.4567 |
-| sf_1v5_cold | .lib | 0.8128 | 18.38 | 6.78 | -2.001 | 1.496 | 0.6059 |
-| sf_1v5_hot | combined | 0.7708 | 9.55 | - | - | 1.466 | 0.1097 |
-| sf_1v5_hot | .lib | 0.7856 | 11.27 | 3.611 | 0.354 | 1.499 | 0.1879 |
-| sf_1v95_cold | combined | 0.8171 | 5.552 | - | - | 1.867 | 0.1539 |
-| sf_1v95_cold | .lib | 0.8282 | 5.417 | 3.157 | -0.701 | 1.864 | 0.6973 |
-| sf_1v95_hot | combined | 0.7832 | 4.612 | - | - | 1.899 | 0.3665 |
-| sf_1v95_hot | .lib | 0.792 | 5.404 | 1.731 | 1.177 | 1.9 | 0.5606 |
+| fs_1v5_cold | combined | 0.7813 | 10.35 | - | - | 1.373 | 0.3701 |
+| fs_1v5_cold | .lib | 0.7244 | 12.31 | 4.156 | -1.521 | 1.24 | 0.2064 |
+| fs_1v5_hot | combined | 0.7534 | 6.344 | - | - | 1.37 | 0.1863 |
+| fs_1v5_hot | .lib | 0.7265 | 5.204 | 2.787 | -0.574 | 1.295 | 0.2959 |
+| fs_1v95_cold | combined | 0.8061 | 3.951 | - | - | 1.84 | 0.1349 |
+| fs_1v95_cold | .lib | 0.7809 | 3.626 | 1.347 | 0.395 | 1.779 | 0.0862 |
+| fs_1v95_hot | combined | 0.7742 | 3.559 | - | - | 1.864 | 0.1429 |
+| fs_1v95_hot | .lib | 0.749 | 2.851 | 1.236 | 0.925 | 1.792 | 0.184 |
+| sf_1v5_cold | combined | 0.7985 | 21.03 | - | - | 1.431 | 0.5354 |
+| sf_1v5_cold | .lib | 0.8127 | 18.42 | 6.786 | -1.953 | 1.457 | 0.6675 |
+| sf_1v5_hot | combined | 0.7695 | 9.598 | - | - | 1.432 | 0.1345 |
+| sf_1v5_hot | .lib | 0.7845 | 11.31 | 3.705 | 0.288 | 1.464 | 0.2448 |
+| sf_1v95_cold | combined | 0.8163 | 5.564 | - | - | 1.848 | 0.1969 |
+| sf_1v95_cold | .lib | 0.8275 | 5.424 | 3.201 | -0.72 | 1.837 | 0.8189 |
+| sf_1v95_hot | combined | 0.7821 | 4.623 | - | - | 1.875 | 0.3473 |
+| sf_1v95_hot | .lib | 0.7908 | 5.415 | 1.759 | 1.167 | 1.87 | 0.5826 |
 
-The result files of these tables hold 2.9 h of simulation, one ngspice thread a case. `make
+The result files of these tables hold 5.0 h of simulation, one ngspice thread a case. `make
 crossings` skips every case whose result file (build/design/crossings/RUN/results) is there. A
 change to any netlist, bench, layout or configuration gives a new RUN folder, so old results are
 never reused.

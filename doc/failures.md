@@ -160,8 +160,9 @@ vin from Cb. The boost before sampling then fell by 0.17 V per volt of vin, agai
 strong `XMfp` (1/0.15 um) held the down-kick back and left the boost near zero at vin = 1.25 V.
 
 The fix was `XMres` of 0.42/0.5 um (rise time constant 17.5 ns at ss_cold) and Cb of 18 x 14 um
-for more boost with low capacitors. With the later changes below, SFDR is 93.7 dB at ss_cold and
-76.0 dB with low capacitors there (`signoff run signoff/swath.toml`, extracted).
+for more boost with low capacitors. After it SFDR was 93.7 dB at ss_cold and 76.0 dB with low
+capacitors there (`signoff run signoff/swath.toml`, extracted). The low-VT switch further down
+trades some of that for the worst crossing.
 
 ## Device stress of 2.33 V on the gate-rise PMOS, drawn core
 
@@ -202,7 +203,7 @@ the kick (lvt `XMlp` with `XCdn` 6 x 6 um, or `XCdn` 8 x 8 um) 0.36 and 0.40 mV 
 Extractions of edited layouts placed most of the coupling between the hold capacitor's plate and
 the switch's gate wiring 1 to 3 um from its edge, and the rest on the met4 tab from the plate to
 the switch drain. The bootstrap rows now start 4 um further from the hold capacitor (`BOOT_X`),
-which leaves 0.09 fF (gate) and 0.05 fF (fast). The pedestal variation is 0.68 mV with low
+which leaves 0.09 fF (gate) and 0.05 fF (fast). The pedestal variation then was 0.68 mV with low
 capacitors at ss_cold, 0.44 mV at ss_cold and 0.18 mV at tt.
 
 ## SFDR of 62 dB with mismatch at the worst crossing
@@ -214,4 +215,49 @@ switch little overdrive at the top of the range, and mismatch between the two si
 even harmonics from cancelling. Edits of the extracted netlist at that corner gave 72.4 dB for
 Cb of 20 x 14 um (which breaks the step-lag row with high capacitors), 70.9 dB for a 1.5 um
 switch (more pedestal), 66.6 and 66.0 dB for a slower `XMbot`, and 83.0 dB for the low-VT switch
-at 1.2 um and 86.1 dB at 1 um. The switch is now `nfet_01v8_lvt`, 1 um wide.
+at 1.2 um and 86.1 dB at 1 um.
+
+The 1 um low-VT switch failed the step-lag row with high capacitors (1.911 V) and, with the
+plain `XMbot`, left 67.2 dB at ss_cold with low capacitors. There `hold` turns the switch off, and
+with the lower VT the gate crosses vin + VT later in its fall, while `XMbot` already pulls the
+bottom plate, and with it the gate, down. The switch is now `nfet_01v8_lvt` at 1.2 um with
+`XMbot` at 0.42/1 um. Ten mismatch samples give 72.0 dB at worst at ss_cold and 70.3 dB at
+`fs_cold_caplow`, and the step lag with high capacitors is 1.867 V. With this core the crossings
+moved the lowest SFDR to fs, 1.5 V, -40 C with high passives (66.97 dB), which replaced
+`fs_cold_caplow` (84.7 dB) as the corner `fs_cold_caphigh`.
+
+## Stress of 1.99 to 2.02 V at slow NMOS and 1.95 V, three attempts
+
+`make crossings` on the drawn core found device voltages over 1.98 V at ss and fs with 1.95 V,
+crossings where the specification does not set stress. The worst, ss, 1.95 V, 125 C with high
+passives, is the corner `ss_hot_high_caphigh` with the row `stress_slow`. There `XMinp` holds
+the fast node against the input on a full-scale falling step in track: the slow input device
+lets the bottom plate, and with it `fast`, lag the input. These were the attempts, each run
+with the `stress` bench at that corner, extracted:
+
+| Attempt | Change | `stress_slow` after it |
+|---|---|---|
+| 1 | plain 1.2 um switch, `XMbot` 0.42/0.5 um (the core of the first whole run) | 2.008 V |
+| 2 | low-VT 1 um switch | 2.015 V |
+| 3 | low-VT 1.2 um switch, `XMbot` 0.42/1 um | 1.989 V |
+
+The remaining levers trade against met rows. A stronger `XMinp` lets the bottom plate follow the
+step but adds its own channel charge to the plate at turn-off (pedestal), and less boost at
+1.95 V lowers SFDR at 1.5 V with low capacitors, where the margin is smallest. The other
+crossings over 1.98 V are in doc/crossings.md and signoff/pending.
+
+## Pedestal of 1.1 to 1.3 mV at sf, 1.95 V, 125 C with low passives
+
+The crossings put the largest pedestal variation at sf, 1.95 V, 125 C with low passives, now the
+corner `sf_hot_high_caplow`. Unlike the linear case above it is curved: -0.60 mV at -1 V
+differential, 0.06 mV at 0 V and 0.67 mV at +1 V with the committed core. Its cause is not
+found yet. These were the attempts, each the `pedestal` bench at that corner, extracted:
+
+| Attempt | Change | Pedestal variation after it |
+|---|---|---|
+| 1 | plain 1.2 um switch, `XMbot` 0.42/0.5 um | 1.228 mV |
+| 2 | plain 1.5 um switch (edit of the extracted netlist) | 1.280 mV |
+| 3 | low-VT 1 um switch | 1.120 mV |
+
+The low-VT 1.2 um switch gave 1.144 mV with the faster `XMbot` and 1.269 mV with the committed
+0.42/1 um one, which the SFDR at ss_cold with low capacitors needs.
