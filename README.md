@@ -185,23 +185,23 @@ the tracks they reach are placed by `CAPS`. The band orders and the gap follow t
 
 | Figure | Value |
 |---|---|
-| Size | 141.62 x 24.50 um (3470 um2) |
+| Size | 142.62 x 24.50 um (3494 um2) |
 | DRC, KLayout deck and Magic full rules | no errors |
 | LVS against the schematic | match |
 | Extracted wiring on gatep, gaten | 5.3 fF |
-| on top | 31.7 fF, 23.1 fF of it to bottom |
-| on bottom | 50.2 fF, 16.7 fF of it to vss |
-| on latch, fast, kick | 12.1 fF, 14.9 fF, 8.5 fF |
+| on top | 31.8 fF, 23.1 fF of it to bottom |
+| on bottom | 50.3 fF, 16.7 fF of it to vss |
+| on latch, fast, kick | 12.3 fF, 15.1 fF, 8.5 fF |
 | on vhp, vhn | 47.4 fF, nearly all to vss |
 | from gate, fast and vin to the hold node | 0.091 fF, 0.051 fF, 0.22 fF |
-| on track_b, hold, hold_b | 30.2 fF, 29.1 fF, 27.1 fF, both sides together |
+| on track_b, hold, hold_b | 30.2 fF, 29.7 fF, 27.2 fF, both sides together |
 | between hold and hold_b | 1.8 fF |
 
 The figures come from `signoff run signoff/swath_core.toml` and the capacitors of its extracted
 netlist (`build/signoff/swath_core/netlists/swath_core.spice`). Magic counts the met4 over each
 capm as wiring to the met3 plate, which is most of the load on vh and between top and bottom.
 The configuration judges the core alone with the `core_settle` bench (the settling stimulus,
-clocks from `swath_clkgen`). Its error is 0.00018 mV at tt, 0.00055 mV at ss_cold and 0.0149 mV at
+clocks from `swath_clkgen`). Its error is 0.00017 mV at tt, 0.00056 mV at ss_cold and 0.0152 mV at
 ff_hot, extracted, against a limit of 1 mV.
 
     make layout          # build/layout/swath_core.gds
