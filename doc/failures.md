@@ -224,7 +224,15 @@ bottom plate, and with it the gate, down. The switch is now `nfet_01v8_lvt` at 1
 `XMbot` at 0.42/1 um. Ten mismatch samples give 72.0 dB at worst at ss_cold and 70.3 dB at
 `fs_cold_caplow`, and the step lag with high capacitors is 1.867 V. With this core the crossings
 moved the lowest SFDR to fs, 1.5 V, -40 C with high passives (66.97 dB), which replaced
-`fs_cold_caplow` (84.7 dB) as the corner `fs_cold_caphigh`.
+`fs_cold_caplow` (84.7 dB) as the corner `fs_cold_caphigh`. There ten mismatch samples give
+65.76 to 69.49 dB, two of them below the limit, so `sfdr_mc_crossing` stays open. The attempts
+on it so far, `sfdr` with 10 mismatch samples, extracted:
+
+| Attempt | Change | Worst sample |
+|---|---|---|
+| 1 | plain 1.2 um switch (fs, 1.5 V, -40 C, low passives) | 62.3 dB |
+| 2 | low-VT 1 um switch (same crossing) | 68.0 dB |
+| 3 | low-VT 1.2 um switch, `XMbot` 0.42/1 um (same crossing, then high passives) | 70.3 dB, then 65.8 dB |
 
 ## Stress of 1.99 to 2.02 V at slow NMOS and 1.95 V, three attempts
 
