@@ -201,7 +201,10 @@ SETTINGS = {"netlist": "extracted"}
 NETLIST_WORDS = {"schematic": "the schematic netlists",
                  "extracted": "the extracted drawn core, with the clock generator and the load "
                               "as schematics"}
-SOURCES = ["spice", "benches", "layout", "signoff", "scripts/design_runs.py"]
+# The post-processing scripts set the figures too. signoff/pending and the core's own
+# configuration do not, so they stay out.
+SOURCES = ["spice", "benches", "layout", "scripts", "signoff/swath.toml",
+           "signoff/swath.limits.toml"]
 
 
 def source_digest():
