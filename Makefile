@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/swath.toml
 JOBS ?= 4
 
-.PHONY: all sampler test pytest signoff tables body-options crossings convergence layout layout-png layout-cells clean
+.PHONY: all sampler model test pytest signoff tables body-options crossings convergence layout layout-png layout-cells clean
 
 all: sampler
 
@@ -15,6 +15,10 @@ sampler: layout
 	$(PYTHON) scripts/plot_held.py --file build/sampler/spec/function/tt/function.txt \
 		--out build/sampler/held_tt.png --skip 5e-6 --title "drawn core extracted, tt, make sampler"
 	@echo "held waveform: build/sampler/held_tt.png"
+
+# behavioural model against the transistors at typical, drawn core extracted
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/model
 
 test: pytest signoff
 

@@ -25,6 +25,34 @@ def amplitudes(record):
     return spectrum
 
 
+def spectrum_figures(held, expected_bin):
+    """SFDR, THD, tone level and worst spur bin of one coherent record of held values."""
+    length = len(held)
+    power = amplitudes(held) ** 2
+    tone = int(np.argmax(power[1:])) + 1
+    if tone != expected_bin:
+        raise waves.WaveError(f"largest bin is {tone}, expected the tone at bin {expected_bin}")
+
+    others = power.copy()
+    others[[0, tone]] = 0
+    spur = int(np.argmax(others))
+    if others[spur] <= 0:
+        raise waves.WaveError("no spur above zero, the record is not a simulation")
+
+    # harmonics that fold onto DC or the tone cannot be told apart from them
+    harmonic_bins = {folded(order * tone, length) for order in HARMONICS}
+    if harmonic_bins & {0, tone}:
+        raise waves.WaveError(f"a harmonic of bin {tone} folds onto DC or the tone")
+    harmonic_power = sum(power[index] for index in harmonic_bins)
+
+    return [
+        ("sfdr_db", 10 * math.log10(power[tone] / others[spur]), 3),
+        ("thd_db", 10 * math.log10(harmonic_power / power[tone]), 3),
+        ("tone_dbfs", 10 * math.log10(power[tone] / FULL_SCALE ** 2), 3),
+        ("spur_bin", spur, 0),
+    ]
+
+
 def add_arguments(parser):
     parser.add_argument("--bin", type=int, default=31, help="expected tone bin of the record")
 
@@ -39,29 +67,7 @@ def main(argv=None):
         raise waves.WaveError(f"{len(reads)} samples after {args.skip} s, need {RECORD}")
 
     held = waves.differential(data, "vhp", "vhn", reads[-RECORD:])
-    power = amplitudes(held) ** 2
-    tone = int(np.argmax(power[1:])) + 1
-    if tone != args.bin:
-        raise waves.WaveError(f"largest bin is {tone}, expected the tone at bin {args.bin}")
-
-    others = power.copy()
-    others[[0, tone]] = 0
-    spur = int(np.argmax(others))
-    if others[spur] <= 0:
-        raise waves.WaveError("no spur above zero, the record is not a simulation")
-
-    # harmonics that fold onto DC or the tone cannot be told apart from them
-    harmonic_bins = {folded(order * tone, RECORD) for order in HARMONICS}
-    if harmonic_bins & {0, tone}:
-        raise waves.WaveError(f"a harmonic of bin {tone} folds onto DC or the tone")
-    harmonic_power = sum(power[index] for index in harmonic_bins)
-
-    figures = [
-        ("sfdr_db", 10 * math.log10(power[tone] / others[spur]), 3),
-        ("thd_db", 10 * math.log10(harmonic_power / power[tone]), 3),
-        ("tone_dbfs", 10 * math.log10(power[tone] / FULL_SCALE ** 2), 3),
-        ("spur_bin", spur, 0),
-    ]
+    figures = spectrum_figures(held, args.bin)
     waves.report(figures)
     return {name: value for name, value, _ in figures}
 
