@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/swath.toml
 JOBS ?= 4
 
-.PHONY: all sampler model test pytest signoff tables body-options crossings convergence layout layout-png layout-cells clean
+.PHONY: all sampler model test pytest signoff tables body-options boot-corners crossings convergence layout layout-png layout-cells clean
 
 all: sampler
 
@@ -37,6 +37,9 @@ tables:
 
 body-options: layout
 	$(PYTHON) scripts/design_runs.py body --schematic --jobs $(JOBS)
+
+boot-corners: layout
+	$(PYTHON) scripts/design_runs.py boot --jobs $(JOBS)
 
 crossings: layout
 	$(PYTHON) scripts/design_runs.py crossings --jobs $(JOBS)

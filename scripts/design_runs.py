@@ -27,6 +27,8 @@ FIGURES = {
     "stress": ["v_max", "vgb_off_max", "jfwd_ramp_max", "jfwd_run_max"],
     "boot_block": ["k", "tau_rise_ns", "t_sample_ns", "fall_margin_ns", "vgd_step_v"],
     "clkgen_block": ["t_sample_ns", "nov_fall_ns", "nov_rise_ns", "overshoot_mv"],
+    "model": ["sfdr_db", "sfdr_transistors_db", "ron_mid_ohm", "aperture_mid_ns",
+              "pedestal_var_mv"],
 }
 
 OPTIONS = {
@@ -99,7 +101,7 @@ def corner_text(name, corner):
 
 def write_config(folder, option="plain", corners=None, name="design.toml"):
     """Copy the project's benches and configuration, with one body option and extra corners."""
-    core, top, stress_argument = OPTIONS[option]
+    core, top, top_argument = OPTIONS[option]
     folder.mkdir(parents=True, exist_ok=True)
     config = CONFIG.read_text()
     for deck in sorted((ROOT / "benches").glob("*.sp")):
@@ -108,8 +110,9 @@ def write_config(folder, option="plain", corners=None, name="design.toml"):
         text = text.replace(".include ../spice/swath.spice", f".include {ROOT / top}")
         (folder / deck.name).write_text(text)
         config = config.replace(f'deck = "benches/{deck.name}"', f'deck = "{folder / deck.name}"')
-    config = config.replace('command = "python3 scripts/stress.py"',
-                            f'command = "python3 scripts/stress.py{stress_argument}"')
+    for script in ("stress", "model"):
+        config = config.replace(f'command = "python3 scripts/{script}.py"',
+                                f'command = "python3 scripts/{script}.py{top_argument}"')
     for corner_name, corner in (corners or {}).items():
         if f'name = "{corner_name}"' not in config:
             config += corner_text(corner_name, corner)
@@ -172,6 +175,16 @@ def write_tight_config(folder, bench="sfdr"):
 def figures_of(text):
     return {name: float(value) for name, value in
             (match.groups() for match in map(FIGURE_LINE.match, text.splitlines()) if match)}
+
+
+def config_corners(config=CONFIG):
+    """Corner names of the configuration and the files it includes, in their order."""
+    names, queue = [], [config]
+    while queue:
+        data = tomllib.loads(queue.pop(0).read_text())
+        queue += [ROOT / data["include"]] if "include" in data else []
+        names += [corner["name"] for corner in data.get("corner", [])]
+    return names
 
 
 def stretch_rows(config=CONFIG):
@@ -237,11 +250,11 @@ def cached(result_path, run):
     return result
 
 
-def simulate(config, bench, corner, out):
+def simulate(config, bench, corner, out, netlist=None):
     """One signoff sim run: the bench's figures, the rows it missed, or the reason for none."""
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0",
                "--out", str(out)]
-    if SETTINGS["netlist"] == "schematic":
+    if (netlist or SETTINGS["netlist"]) == "schematic":
         command.append("--schematic")
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if run.returncode < 0:
@@ -346,7 +359,7 @@ def number(value):
 def body_table(workers):
     build = build_folder("body")
     configs = {option: write_config(build / option, option) for option in OPTIONS}
-    benches = ["function", "sfdr", "pedestal", "settle", "stress"]
+    benches = ["function", "sfdr", "pedestal", "settle", "stress", "model"]
     corners = ["tt", "ss_cold"]
     jobs = [((option, bench, corner), simulate,
              (configs[option], bench, corner, build / f"run_{option}_{bench}_{corner}"))
@@ -375,6 +388,49 @@ def body_table(workers):
             "none, whose reason follows the table.", ""]
     tail = ["", "Runs without a figure:", ""] + sorted(set(notes)) if notes else []
     return head + lines + tail, bool(notes)
+
+
+BOOT_FIGURES = [("k", "k", "{:.3f}"), ("tau_rise_ns", "gate rise, ns", "{:.1f}"),
+                ("t_sample_ns", "sampling instant, ns", "{:.2f}")]
+
+
+def boot_table(workers):
+    """boot_block at every corner of the configuration, the core schematic and extracted."""
+    build = build_folder("boot")
+    corners = config_corners()
+    netlists = ["schematic", "extracted"]
+    jobs = [((netlist, corner), cached_simulation_on,
+             (build / "results" / f"{netlist}__{corner}.json", netlist, corner,
+              build / "runs" / f"{netlist}_{corner}"))
+            for netlist in netlists for corner in corners]
+    results = run_all(jobs, workers)
+    header = ["Corner"] + [f"{label}, {netlist}" for _, label, _ in BOOT_FIGURES
+                           for netlist in netlists]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    notes = []
+    for corner in corners:
+        cells = [corner]
+        for figure, _, style in BOOT_FIGURES:
+            for netlist in netlists:
+                result = results[(netlist, corner)]
+                value = result["figures"].get(figure)
+                cells.append(style.format(value) if value is not None else "-")
+                if result["reason"]:
+                    notes.append(f"- {netlist} {corner}: {result['reason']}")
+        lines.append("| " + " | ".join(cells) + " |")
+    head = ["# Bootstrap over the corners", "",
+            "Generated by `make boot-corners` (scripts/design_runs.py); do not edit. The",
+            "`boot_block` bench at every corner of signoff/swath.toml, one `signoff sim` run each,",
+            "no mismatch, with the core as schematic (`--schematic`) and as the drawn core",
+            "extracted. k is the boost over the supply, the gate rise is its time constant after",
+            "clk rises, and the sampling instant is the later of the delays from the clk falling",
+            "edge to the switch turning off at the bottom and the top of the input range.", ""]
+    tail = ["", "Runs without a figure:", ""] + sorted(set(notes)) if notes else []
+    return head + lines + tail, bool(notes)
+
+
+def cached_simulation_on(result_path, netlist, corner, out):
+    return cached(result_path, lambda: simulate(CONFIG, "boot_block", corner, out, netlist))
 
 
 def crossing_table(workers):
@@ -545,7 +601,7 @@ def convergence_table(workers):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", choices=["body", "crossings", "convergence"])
+    parser.add_argument("table", choices=["body", "boot", "crossings", "convergence"])
     parser.add_argument("--jobs", type=int, default=4, help="parallel runs, one thread each")
     parser.add_argument("--schematic", action="store_true",
                         help="simulate the drawn core's schematic, not its extraction")
@@ -555,6 +611,7 @@ def main(argv=None):
     SETTINGS["netlist"] = "schematic" if args.schematic else "extracted"
 
     builders = {"body": (body_table, "doc/body_options.md"),
+                "boot": (boot_table, "doc/boot_corners.md"),
                 "crossings": (crossing_table, "doc/crossings.md"),
                 "convergence": (convergence_table, "doc/convergence.md")}
     build, name = builders[args.table]
