@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/swath.toml
 JOBS ?= 4
 
-.PHONY: all sampler test pytest signoff tables body-options crossings convergence layout layout-png layout-cells clean
+.PHONY: all sampler test pytest signoff logic flow tables body-options crossings convergence layout layout-png layout-cells clean
 
 all: sampler
 
@@ -27,6 +27,13 @@ signoff: layout
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# sample sequencer: Icarus testbench and reset test, then the stock OpenROAD flow
+logic:
+	$(PYTHON) scripts/logic.py
+
+flow:
+	$(PYTHON) scripts/flow.py
 
 tables:
 	$(PYTHON) scripts/tables.py
