@@ -28,8 +28,7 @@ first three corners are the specification's. The others are the project's own: t
 passives moved against the transistors, the one with the fastest edges, and the worst crossings
 of doc/crossings.md for SFDR, pedestal and stress. Units are those of the limit, and empty cells
 are rows that do not run at that corner. Figures in bold miss their limit and stand in
-`signoff/pending`, with what is not built yet (the behavioural model, the digital sequencer and
-its flow, and their planted faults).
+`signoff/pending`, with what is not built yet (the behavioural model and its planted fault).
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold, caps low | ff_hot, caps high | ff, 1.95 V, -40 C | fs, 1.5 V, -40 C, caps high | sf, 1.95 V, 125 C, caps low | ss, 1.95 V, 125 C, caps high |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -110,8 +109,8 @@ Other targets are `make tables` (gm/ID, switch and inverter tables from ngspice 
 `clk` is high for 200 ns (track) and low for 300 ns (hold) at 2 MS/s. The input must stay within
 its track value for 10 ns after the falling edge of `clk` (input hold time): a full-scale step
 1 ns after the edge moves the held value by 20 mV, because the switch gate still sits at the
-bottom plate, which holds the old input, until `hold` rises. The sequencer, which is not built
-yet, is to raise its sample flag one system clock (25 ns) after `clk` falls.
+bottom plate, which holds the old input, until `hold` rises. The sequencer therefore raises its
+sample flag one system clock (25 ns) after `clk` falls.
 
 ## Design
 
@@ -144,6 +143,60 @@ precharge to vdd.
 The benches are in `benches/`, the measurement scripts in `scripts/` and their tests in `tests/`.
 Design failures met on the way are in doc/failures.md, and the review of the plan, with the bench
 that covers each finding, in doc/design_review.rst.
+
+## Sequencer
+
+`rtl/swath_seq.sv` makes `clk` from the chip's 40 MHz system clock. A sampling period is 20
+system cycles (500 ns). `clk` is high (track) for the first `track_cycles` of them and low (hold)
+for the rest, so the design point of 8 cycles gives the 200 ns of track and 300 ns of hold above.
+`clk` comes straight from a register, and the converter starts on `sample`, which is high for one
+system cycle starting one cycle after `clk` falls.
+
+| Port | Direction | Description |
+|---|---|---|
+| sys_clk | in | 40 MHz system clock |
+| rst_n | in | asynchronous reset, active low |
+| enable | in | sampling on |
+| track_cycles[4:0] | in | track length in system cycles, 8 at the design point |
+| clk | out | to `swath_core`, high = track |
+| sample | out | one-cycle flag to the converter, one cycle after `clk` falls |
+
+Where the requirements say nothing we chose as follows:
+
+- `track_cycles` is read once, when the track phase starts, and also sets the hold that follows,
+  so a change in the middle of a period takes effect at the next period and never shortens a
+  phase. Values below 1 act as 1 and values above 19 as 19, so both phases always exist.
+- An enable starts with a whole hold phase (20 - `track_cycles` cycles with `clk` low), so the
+  bootstrap capacitors are charged before the first track. `enable` is only looked at when a hold
+  phase ends. Dropping it lets the current track finish, flags that sample and completes its
+  hold, after which `clk` stays low. A disable never produces a short track, and the converter
+  gets every sample that was started.
+- `rst_n` clears `clk` and `sample` at once, without a clock. Its release goes through a
+  two-register synchroniser, so the sequencer acts on `enable` from the third rising edge after
+  the release.
+
+The testbench `tb/swath_seq_tb.sv` checks `clk` and `sample` every system cycle against a
+reference model of these rules, over every value of `track_cycles`, changes in the middle of a
+period, enable toggles and resets. With `+reset_test` it applies resets of random length at random
+moments, with unknown inputs during some of them, and counts unknown outputs from the first
+reset on. The stock OpenROAD flow takes the block to a routed layout on sky130hd (`flow/`), and
+`scripts/flow.py` then times it one Liberty corner at a time with a 5 % derate on cells and nets.
+The slow corner is ss at 1.44 V and -40 C, the kit's nearest view below the 1.5 V supply
+(cells are slower cold than hot at this supply), and the fast one is ff at 1.95 V and -40 C.
+
+| Figure | Value |
+|---|---|
+| Bench mismatches against the model | 0 |
+| Unknown outputs after reset | 0 |
+| Setup and hold slack, slow corner | 8.805 ns, 1.026 ns |
+| Setup and hold slack, fast corner | 13.748 ns, 0.165 ns |
+| Detailed-route violations | 0 |
+
+The port budgets are 10 ns of the 25 ns period on each side, counted from the clock tree's mean
+arrival at the registers. The flow takes about a minute.
+
+    make logic     # failures and x_after_reset
+    make flow      # slacks and route violations, outputs in build/flow
 
 ## Layout
 
