@@ -10,8 +10,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(SEQ_FLOW_DIR)/swath_seq.sdc
 
 # floorplan
-# Sixteen registers and about fifty gates; the square core keeps the ten pins and the first
-# met4 and met5 straps within reach.
+# The block has sixteen registers and about fifty gates, and comes out as a 60 um square die.
 export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 4
