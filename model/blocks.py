@@ -28,7 +28,7 @@ HELD_READ = 300e-9
 CHARGE_CURRENT = 5e-6
 CHARGE_START, CHARGE_TIME = 320e-9, 20e-9
 CHARGE_BEFORE, CHARGE_AFTER = 315e-9, 360e-9
-LEVEL_MOVE = 480e-9
+LEVEL_MOVE, MOVE_TIME = 480e-9, 5e-9
 STEP_BEFORE, STEP_AFTER = 470e-9, 495e-9
 MIN_STEP = 0.02
 
@@ -64,7 +64,7 @@ def source_points(side):
 
     def move(time, value):
         points.append((time, points[-1][1]))
-        points.append((time + 1e-9, value))
+        points.append((time + MOVE_TIME, value))
 
     for index in range(DC_FIRST + 1, RAMP_FIRST):
         move(period_start(index) - PERIOD + LEVEL_MOVE, LEVELS[dc_level(index, side)])
@@ -120,6 +120,10 @@ Itn 0 vhn {pwl(current_points())}
 {include_lines}
 Xdut clk vinp vinn vhp vhn vdd 0 swath
 Xload vhp vhn vdd 0 swath_cmp_load
+
+* Gear, because the trapezoidal rule stopped on a time step too small at a source move with
+* the core as schematic at tt. Both agree on the aperture delay within 2 ps there.
+.option method=gear
 
 .control
 set wr_singlescale

@@ -178,13 +178,10 @@ def figures_of(text):
 
 
 def config_corners(config=CONFIG):
-    """Corner names of the configuration and the files it includes, in their order."""
-    names, queue = [], [config]
-    while queue:
-        data = tomllib.loads(queue.pop(0).read_text())
-        queue += [ROOT / data["include"]] if "include" in data else []
-        names += [corner["name"] for corner in data.get("corner", [])]
-    return names
+    """Corner names of the included files, then of the configuration, in their order."""
+    data = tomllib.loads(config.read_text())
+    names = config_corners(ROOT / data["include"]) if "include" in data else []
+    return names + [corner["name"] for corner in data.get("corner", [])]
 
 
 def stretch_rows(config=CONFIG):
@@ -216,7 +213,7 @@ NETLIST_WORDS = {"schematic": "the schematic netlists",
                               "as schematics"}
 # The post-processing scripts set the figures too. signoff/pending and the core's own
 # configuration do not, so they stay out.
-SOURCES = ["spice", "benches", "layout", "scripts", "signoff/swath.toml",
+SOURCES = ["spice", "benches", "layout", "model", "scripts", "signoff/swath.toml",
            "signoff/swath.limits.toml"]
 
 
@@ -391,7 +388,7 @@ def body_table(workers):
 
 
 BOOT_FIGURES = [("k", "k", "{:.3f}"), ("tau_rise_ns", "gate rise, ns", "{:.1f}"),
-                ("t_sample_ns", "sampling instant, ns", "{:.2f}")]
+                ("t_sample_hi_ns", "sampling instant at 1.25 V, ns", "{:.2f}")]
 
 
 def boot_table(workers):
@@ -423,8 +420,8 @@ def boot_table(workers):
             "`boot_block` bench at every corner of signoff/swath.toml, one `signoff sim` run each,",
             "no mismatch, with the core as schematic (`--schematic`) and as the drawn core",
             "extracted. k is the boost over the supply, the gate rise is its time constant after",
-            "clk rises, and the sampling instant is the later of the delays from the clk falling",
-            "edge to the switch turning off at the bottom and the top of the input range.", ""]
+            "clk rises, and the sampling instant is the delay from the clk falling edge to the",
+            "switch turning off with the input at the top of its range.", ""]
     tail = ["", "Runs without a figure:", ""] + sorted(set(notes)) if notes else []
     return head + lines + tail, bool(notes)
 
