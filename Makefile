@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/swath.toml
 JOBS ?= 4
 
-.PHONY: all sampler model test pytest signoff logic flow tables body-options boot-corners crossings convergence layout layout-png layout-cells clean
+.PHONY: all sampler model test pytest signoff logic flow tables body-options boot-corners crossings convergence layout layout-png layout-cells datasheet clean
 
 all: sampler
 
@@ -53,6 +53,13 @@ crossings: layout
 
 convergence: layout
 	$(PYTHON) scripts/design_runs.py convergence --jobs $(JOBS)
+
+# tables and curves of the README and datasheet, from the last whole signoff run
+RUN_LABEL ?= signoff run signoff/swath.toml at $(shell git rev-parse --short HEAD)
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run build/signoff/swath/spec --label "$(RUN_LABEL)"
+	$(PYTHON) scripts/curves.py --run build/signoff/swath/spec --body "$$(ls -dt build/design/body/schematic-* | head -1)" \
+		--label "$(RUN_LABEL)"
 
 # drawn core, its plot and the single devices checked on their own
 layout:

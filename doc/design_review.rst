@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work (R1 to R10), and again later from the plan and the
 specification alone (P1 to P4). The first circuit was then reviewed from its netlists, benches and
 waveforms (C1 to C10), and the bootstrap structure that replaced its turn-off was reviewed from the
-specification and that structure alone before it was built (S1 to S6).
+specification and that structure alone before it was built (S1 to S6). The behavioural model and
+the sequencer add their own findings (M1 to M4, Q1), from their first runs.
 This table keeps each finding, the case that fails, its severity, what was done and the bench
 or run that now covers it. The failing cases are from schematic runs of the circuit reviewed.
 The figures of the fixes are from the drawn core extracted where the row says so, and from
@@ -288,3 +289,45 @@ schematic runs otherwise, with the bench and corner named beside them.
        only the charging current of the top-plate cluster. The stress bench prints the largest
        forward bias of every floating well, in the ramp and in operation.
      - ``stress`` (``jfwd_ramp_max``, ``jfwd_run_max``)
+   * - M1
+     - 1.5 V, slow, -40 C, extracted: the model's SFDR is 77.6 dB against the transistors'
+       74.3 dB, and 74.3 dB against 69.4 dB with low passives. At tt it is 81.1 against 81.3 dB.
+     - minor
+     - None. The specification compares the model with the transistors at tt alone. Here the
+       switch turns off only when ``hold`` rises, about 6.7 ns after clk, and the model's
+       aperture delay comes from ramps of one slope. The difference at every corner is printed
+       beside the transistors' figure in the README and the datasheet.
+     - ``model`` at every corner, ``model_match`` at tt
+   * - M2
+     - Schematic core at tt, model block bench: "timestep too small" at a 117 mV source move in
+       1 ns during hold, with the trapezoidal rule.
+     - serious
+     - Source moves take 5 ns and the block bench integrates with Gear, which agrees with the
+       trapezoidal rule at 0.1 ns within 2 ps of aperture delay there.
+     - ``model`` at every corner, ``make body-options``
+   * - M3
+     - Deep n-well switch, schematic, tt: the model gives 82.0 dB of SFDR where the transistors
+       give 68.5 dB.
+     - minor
+     - None, and the cause was not analysed. The model bench's own pedestal variation for that
+       switch is 0.57 mV where the ``pedestal`` bench gives 2.85 mV, so the two stimuli treat
+       the deep n-well body differently. The option is not drawn, and the model is meant for
+       the default plain-body switch.
+     - ``make body-options`` (doc/body_options.md)
+   * - M4
+     - Planted slips at tt: a gate pull-down ten times too long or a switch ten times too wide
+       keep the model's SFDR above 76 dB, and a tenfold smaller Cb stops the block bench.
+     - minor
+     - The model fault is a latch PMOS drawn ten times too long, which drives the model's SFDR
+       below 66 dB. A row of the project's own holds the model's SFDR at tt to the
+       specification's 66 dB, because a model that follows the circuit passes ``model_match``
+       under any slip.
+     - ``model_sfdr``, ``faults`` (``tests/faults/model_latch.patch``)
+   * - Q1
+     - Sequencer flow with the derate only in the final timing: the flow repaired to margins
+       without derate, and the derated check then found -0.042 ns of removal slack on the reset
+       synchroniser at the slow corner.
+     - serious
+     - The 5 % derate is set in the SDC, so the flow repairs to the same margins as the final
+       timing.
+     - ``flow`` (``flow_setup_slow`` to ``flow_route``)

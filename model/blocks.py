@@ -121,15 +121,15 @@ Itn 0 vhn {pwl(current_points())}
 Xdut clk vinp vinn vhp vhn vdd 0 swath
 Xload vhp vhn vdd 0 swath_cmp_load
 
-* Gear, because the trapezoidal rule stopped on a time step too small at a source move with
-* the core as schematic at tt. Both agree on the aperture delay within 2 ps there.
+* Gear at 0.2 ns: the trapezoidal rule at 0.5 ns stopped on a time step too small at a source
+* move with the core as schematic at tt, and Gear at 0.5 ns did so at ff, 1.95 V, -40 C.
 .option method=gear
 
 .control
 set wr_singlescale
 set wr_vecnames
 save {names}
-tran 0.5n {stop * 1e9:.1f}n
+tran 0.2n {stop * 1e9:.1f}n
 linearize
 wrdata model_block.txt {names}
 .endc

@@ -269,3 +269,32 @@ found yet. These were the attempts, each the `pedestal` bench at that corner, ex
 
 The low-VT 1.2 um switch gave 1.144 mV with the faster `XMbot` and 1.269 mV with the committed
 0.42/1 um one, which the SFDR at ss_cold with low capacitors needs.
+
+## Model block bench stopped at a source move
+
+The first block bench of the model moved its sources by up to 117 mV in 1 ns during hold and
+integrated with the trapezoidal rule, as the `sfdr` bench does. With the core as schematic at
+tt, both body options stopped at 11.98 us with "timestep too small" at such a move, and so did
+the core with a tenfold smaller Cb. The moves now take 5 ns, which alone did not help, and the
+block bench integrates with Gear. At that corner Gear at 0.5 ns and the trapezoidal rule at
+0.1 ns gave aperture delays within 2 ps of each other and model SFDRs of 91.9 and 92.9 dB
+(`signoff sim ... model --corner tt --schematic` and the same deck rerun by hand).
+
+## Planted model fault: slips that the model's SFDR did not show
+
+The model fault must be a slip that a designer could make and that drives the model's SFDR at
+tt below 66 dB while the model bench still runs. These were tried, each in the schematic and the
+drawn core alike, with `signoff sim ... model --corner tt` on the extracted core:
+
+| Slip | Model SFDR | Transistors' SFDR | Outcome |
+|---|---|---|---|
+| `XMgb` drawn ten times too long (L = 1.5 um) | 76.4 dB | 76.7 dB | above 66 dB |
+| switch drawn ten times too wide (W = 12 um) | 80.9 dB | 80.7 dB | above 66 dB |
+| `XCb` ten times too short (l = 1.4 um) | | | the block bench stopped on a time step too small |
+| `XMgb` source on vss instead of the bottom plate | | | the switch no longer closes above 0.65 V, so no R_on can be fitted |
+| `XMlp` drawn ten times too long (L = 1.5 um) | 62.5 dB | 53.9 dB | caught: `tests/faults/model_latch.patch` |
+
+With the slow latch the model stays 8.6 dB above the transistors. The model takes the aperture
+delay from ramps of one slope and assumes that a sine is sampled alike. We expect that to fail
+when the switch turns off slowly, as it does here and at 1.5 V, slow, -40 C, where the model is
+3 to 5 dB optimistic, but this was not analysed further.
