@@ -194,7 +194,7 @@ def main(argv):
              args.label)
     settling(args.run, ["tt", "ss_cold", "ff_hot"], out / "settling.png", args.label)
     model_against_transistors(args.run, out / "model_sfdr.png", args.label)
-    ron(args.body, out / "ron_body.png", f"make body-options, schematic; {args.label}")
+    ron(args.body, out / "ron_body.png", "make body-options (doc/body_options.md), schematic")
 
 
 if __name__ == "__main__":

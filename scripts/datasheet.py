@@ -10,6 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "swath.toml"
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 CORNER_TITLES = {
     "tt": "tt",
@@ -220,11 +222,72 @@ def body_table(path=ROOT / "doc" / "body_options.md"):
     return table
 
 
+def terms_table(spec, corner="tt"):
+    """The model's terms at one corner, each with the SFDR that the model gives without it."""
+    import importlib.util
+
+    import blocks
+    import sfdr
+    import waves
+    from swath_model import Sampler
+
+    loader = importlib.util.spec_from_file_location("model_bench", ROOT / "scripts" / "model.py")
+    bench = importlib.util.module_from_spec(loader)
+    loader.loader.exec_module(bench)
+
+    path = spec / "model" / corner / "model_block.txt"
+    try:
+        data = waves.read_wrdata(path, blocks.COLUMNS)
+    except waves.WaveError as error:
+        raise DatasheetError(str(error))
+    sides = [blocks.read_side(data, name).side() for name in ("p", "n")]
+    sampler = Sampler(*sides, source_resistance=blocks.SOURCE_RESISTANCE, noise=False)
+    positive, negative = bench.sine_sources(bench.TONE_BIN * bench.RATE / bench.RECORD)
+    falls, reads = bench.clock_times(bench.SFDR_FALLS - bench.RECORD, bench.RECORD)
+
+    def model_sfdr(*terms):
+        held_p, held_n = sampler.without(*terms).sample(positive, negative, falls, reads)
+        figures = dict((name, value) for name, value, _ in
+                       sfdr.spectrum_figures(held_p - held_n, bench.TONE_BIN))
+        return f"{figures['sfdr_db']:.1f}"
+
+    side = sides[0]
+    levels = (0.25, 0.75, 1.25)
+
+    def at_levels(function, scale, style):
+        return " / ".join(style.format(function(level) * scale) for level in levels)
+
+    rows = [
+        ("On-resistance", "R_on(v_in)", at_levels(side.ron, 1, "{:.0f}") + " Ohm",
+         "test current into the hold node in track", model_sfdr("ron")),
+        ("Aperture delay", "t_a(v_in)", at_levels(side.aperture, 1e9, "{:.3f}") + " ns",
+         "rising and falling ramps through the edge", model_sfdr("aperture")),
+        ("Injected charge", "Q_inj(v_in)", at_levels(side.charge, 1e15, "{:.2f}") + " fC",
+         "held value against a DC input", model_sfdr("charge")),
+        ("Input pin capacitance in track", "C_in", f"{side.c_in * 1e15:.0f} fF",
+         "lag of the pin behind a ramp", model_sfdr("c_in")),
+        ("Hold node capacitance in track", "C_H,tr", f"{side.c_track * 1e15:.0f} fF",
+         "lag of the hold node behind the pin, over R_on", "-"),
+        ("Hold node capacitance in hold", "C_H", f"{side.c_hold * 1e15:.0f} fF",
+         "a known charge in hold", "-"),
+        ("Feedthrough in hold", "alpha_ft", f"{side.feedthrough * 1e6:.0f} ppm",
+         "a step of the input in hold", model_sfdr("feedthrough")),
+        ("Source resistance", "R_s", f"{blocks.SOURCE_RESISTANCE:.0f} Ohm",
+         "the bench's divider", model_sfdr("source")),
+    ]
+    out = [f"All terms together give {model_sfdr()} dB of SFDR. Positive side; values at "
+           "0.25 / 0.75 / 1.25 V where they depend on the input.", "",
+           "| Term | Symbol | Value | Measured by | Model SFDR without it, dB |",
+           "|---|---|---|---|---|"]
+    out += ["| " + " | ".join(row) + " |" for row in rows]
+    return out
+
+
 def fill(path, name, run, lines):
     """Replace the generated block called name in path."""
     text = path.read_text()
     begin_pattern = re.escape(BEGIN.format(name=name, run="@@")).replace("@@", ".*?")
-    pattern = re.compile(f"({begin_pattern})\n.*?\n({re.escape(END.format(name=name))})",
+    pattern = re.compile(f"({begin_pattern})\n(?:.*?\n)?({re.escape(END.format(name=name))})",
                          flags=re.S)
     if not pattern.search(text):
         raise DatasheetError(f"{path} has no block '{name}'")
@@ -257,6 +320,7 @@ def main(argv):
     fill(datasheet, "model", args.label, models)
     fill(datasheet, "stress", args.label, stress_table(spec, corners))
     fill(datasheet, "body", "doc/body_options.md (make body-options)", body_table())
+    fill(datasheet, "terms", args.label + ", model bench at tt", terms_table(spec))
     print(f"filled README.md and doc/datasheet.md from {spec}")
 
 

@@ -116,3 +116,10 @@ def test_fill_without_its_block_fails(tmp_path):
     path = write(tmp_path / "doc.md", "no blocks here\n")
     with pytest.raises(datasheet.DatasheetError, match="no block"):
         datasheet.fill(path, "model", "run A", ["| new |"])
+
+
+def test_fill_an_empty_block(tmp_path):
+    begin = datasheet.BEGIN.format(name="model", run="@@")
+    path = write(tmp_path / "doc.md", f"{begin}\n{datasheet.END.format(name='model')}\nafter\n")
+    datasheet.fill(path, "model", "run A", ["| new |"])
+    assert path.read_text().splitlines()[1:] == ["| new |", "<!-- end of model -->", "after"]
