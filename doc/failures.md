@@ -298,3 +298,26 @@ With the slow latch the model stays 8.6 dB above the transistors. The model take
 delay from ramps of one slope and assumes that a sine is sampled alike. We expect that to fail
 when the switch turns off slowly, as it does here and at 1.5 V, slow, -40 C, where the model is
 3 to 5 dB optimistic, but this was not analysed further.
+
+## Device voltage of 1.998 V in the clock generator at 1.95 V and -40 C
+
+`make crossings` put the largest device voltage of the crossings outside the configuration's
+corners at ss and fs, 1.95 V, -40 C: 1.998 V and 1.993 V across `XMtrack_nor_p2` from gate to
+source, 0.5 ns after clk falls. The fast rise of `clk_b` couples through the gate-drain overlap
+of `XMtrack_nor_p1` into the stack node `track_stack`, which rises 48 mV above vdd while
+`hold_delay`, the gate of `XMtrack_nor_p2`, sits at vss. These were the attempts, each the
+`stress` bench at the crossings, extracted core, in a copy of the project:
+
+| Attempt | Change | ss, 1.95 V, -40 C | fs, 1.95 V, -40 C |
+|---|---|---|---|
+| 1 | NMOS capacitors (2/1 um) from both NOR stack nodes to vss | 1.982 V | 1.984 V |
+| 2 | `XMclk_b_cap` doubled to 3/0.5 um, slower `clk_b` | 1.982 V | 1.985 V (`XMtrack_nor_p2`) |
+| 3 | attempt 1 with `XMtrack_nor_p1` halved to 0.84 um | 1.982 V | 1.984 V |
+
+Attempts 1 and 3 take the clock generator out of the five worst devices, but the crossings then
+stop on the bootstrap's set-pulse delay node. `set_delay` rises 32 to 34 mV above vdd as
+`track_b` rises at the sampling edge (`XMset_nb` from gate to source, `XMdelay_n` from drain to
+source), which is the coupling that `XCdelay` already holds down. Attempt 1 also gave 1.980 V at
+fs, 1.95 V, 125 C with low passives. No attempt brings these crossings to 1.98 V, so the
+committed clock generator is unchanged and the row stays open with the figures of the committed
+design. A larger `XCdelay`, which would also lengthen the set pulse, was not tried.
