@@ -211,7 +211,7 @@ it, and every device that must block a boosted node is cascoded or referred to a
 | XMbot (slow) | takes the bottom plate, and with it the gate, to vss in hold | the plates fall together, gently |
 | XMres_a, XMres_b | gate rise through two PMOS gated from the bottom plate | limit the switch's gate-drain voltage while the hold node catches up with a step |
 | XMoncas, XMfcas, XMpgcas, XMpgucas | cascodes with their gates on vdd | each holds a boosted node off a pull-down to vss |
-| Top-plate PMOS n-well on the top plate | | no well diode or gate-bulk stress against vdd |
+| n-well of the top-plate PMOS | tied to the top plate, not to vdd | no well diode or gate-bulk stress against vdd |
 | pre_g network | precharges the top plate to vdd in hold | the precharge device never faces the boosted top plate from a ground rail |
 
 The stress bench simulates every device of the extracted netlist under a near-Nyquist
