@@ -17,11 +17,11 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import blocks  # noqa: E402
+import datasheet  # noqa: E402
+import pedestal as pedestal_bench  # noqa: E402
 import sfdr  # noqa: E402
 import waves  # noqa: E402
 
-CORNER_ORDER = ["tt", "ss_cold", "ff_hot", "ss_cold_caplow", "ff_hot_caphigh", "ff_cold_high",
-                "fs_cold_caphigh", "sf_hot_high_caplow", "ss_hot_high_caphigh"]
 FIGURE_SIZE = (6.4, 3.6)
 DPI = 90
 
@@ -46,12 +46,10 @@ def save(figure, path, source):
 
 
 def spectrum(run, corner, out, label):
-    data = waves.read_wrdata(bench_folder(run, "sfdr", corner) / "sfdr.txt", sfdr.COLUMNS)
-    _, reads = waves.sample_times(data["time"], data["clk"])
-    held = waves.differential(data, "vhp", "vhn", reads[-sfdr.RECORD:])
+    held = sfdr.held_record(bench_folder(run, "sfdr", corner) / "sfdr.txt")
     power = sfdr.amplitudes(held) ** 2
     level = 10 * np.log10(np.maximum(power, 1e-30) / sfdr.FULL_SCALE ** 2)
-    figures = dict((name, value) for name, value, _ in sfdr.spectrum_figures(held, 31))
+    figures = sfdr.figure_values(sfdr.spectrum_figures(held, 31))
     frequency = np.arange(len(level)) * 2e6 / sfdr.RECORD / 1e3
 
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
@@ -99,14 +97,8 @@ def ron(body, out, label):
 def pedestal(run, corners, out, label):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     for corner in corners:
-        data = waves.read_wrdata(bench_folder(run, "pedestal", corner) / "pedestal.txt",
-                                 ("time", "clk", "vsp", "vsn", "vhp", "vhn"))
-        falls, reads = waves.sample_times(data["time"], data["clk"])
-        source = waves.differential(data, "vsp", "vsn", falls)
-        held = waves.differential(data, "vhp", "vhn", reads)
-        levels = {}
-        for level, value in zip(np.round(source * 1e3).astype(int), (held - source) * 1e3):
-            levels[level] = value
+        levels = pedestal_bench.pedestal_levels(bench_folder(run, "pedestal", corner)
+                                                / "pedestal.txt")
         keys = sorted(levels)
         axes.plot(np.array(keys) / 1e3, [levels[key] for key in keys], marker="o",
                   markersize=3, label=corner)
@@ -140,27 +132,14 @@ def settling(run, corners, out, label):
     save(figure, out, label)
 
 
-def command_figures(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
 def model_against_transistors(run, out, label):
-    corners, model, transistors = [], [], []
-    for corner in CORNER_ORDER:
-        path = Path(run) / "model" / corner / "command.log"
-        if not path.exists():
-            continue
-        values = command_figures(path)
-        if "sfdr_db" not in values or "sfdr_transistors_db" not in values:
-            raise CurveError(f"{path} lacks the model's or the transistors' SFDR")
-        corners.append(corner)
-        model.append(values["sfdr_db"])
-        transistors.append(values["sfdr_transistors_db"])
+    try:
+        runs = datasheet.model_runs(run, list(datasheet.CORNER_TITLES))
+    except datasheet.DatasheetError as error:
+        raise CurveError(str(error))
+    corners = list(runs)
+    model = [figures["sfdr_db"] for figures in runs.values()]
+    transistors = [figures["sfdr_transistors_db"] for figures in runs.values()]
     if not corners:
         raise CurveError(f"no model runs under {run}")
     figure, axes = plt.subplots(figsize=(7.2, 3.6))

@@ -175,17 +175,25 @@ def command_figures(path):
     return figures
 
 
-def model_table(spec, corners):
-    out = ["| Corner | Transistors, extracted, dB | Model, dB | Difference, dB | "
-           "Model SNDR, 4096 samples, dB |", "|---|---|---|---|---|"]
+def model_runs(spec, corners):
+    """Figures of the model bench at each corner that it ran at, in the corners' order."""
+    runs = {}
     for corner in corners:
-        path = spec / "model" / corner / "command.log"
+        path = Path(spec) / "model" / corner / "command.log"
         if not path.exists():
             continue
         figures = command_figures(path)
         needed = ("sfdr_transistors_db", "sfdr_db", "sndr_db")
         if any(name not in figures for name in needed):
             raise DatasheetError(f"{path} lacks one of {', '.join(needed)}")
+        runs[corner] = figures
+    return runs
+
+
+def model_table(spec, corners):
+    out = ["| Corner | Transistors, extracted, dB | Model, dB | Difference, dB | "
+           "Model SNDR, 4096 samples, dB |", "|---|---|---|---|---|"]
+    for corner, figures in model_runs(spec, corners).items():
         difference = figures["sfdr_db"] - figures["sfdr_transistors_db"]
         out.append(f"| {CORNER_TITLES.get(corner, corner)} | {figures['sfdr_transistors_db']:.1f} | "
                    f"{figures['sfdr_db']:.1f} | {difference:+.1f} | {figures['sndr_db']:.1f} |")
@@ -227,7 +235,6 @@ def terms_table(spec, corner="tt"):
     import importlib.util
 
     import blocks
-    import sfdr
     import waves
     from swath_model import Sampler
 
@@ -242,14 +249,9 @@ def terms_table(spec, corner="tt"):
         raise DatasheetError(str(error))
     sides = [blocks.read_side(data, name).side() for name in ("p", "n")]
     sampler = Sampler(*sides, source_resistance=blocks.SOURCE_RESISTANCE, noise=False)
-    positive, negative = bench.sine_sources(bench.TONE_BIN * bench.RATE / bench.RECORD)
-    falls, reads = bench.clock_times(bench.SFDR_FALLS - bench.RECORD, bench.RECORD)
 
     def model_sfdr(*terms):
-        held_p, held_n = sampler.without(*terms).sample(positive, negative, falls, reads)
-        figures = dict((name, value) for name, value, _ in
-                       sfdr.spectrum_figures(held_p - held_n, bench.TONE_BIN))
-        return f"{figures['sfdr_db']:.1f}"
+        return f"{bench.model_sfdr(sampler.without(*terms))['sfdr_db']:.1f}"
 
     side = sides[0]
     levels = (0.25, 0.75, 1.25)

@@ -102,11 +102,15 @@ def transistor_record(folder, includes):
     deck = folder / "sfdr_transistors.sp"
     deck.write_text(sfdr_deck(includes))
     run_ngspice(deck, folder / "sfdr_transistors.log")
-    data = waves.read_wrdata(folder / "sfdr.txt", sfdr.COLUMNS)
-    _, reads = waves.sample_times(data["time"], data["clk"])
-    if len(reads) < RECORD:
-        raise ModelError(f"{len(reads)} transistor samples, need {RECORD}")
-    return waves.differential(data, "vhp", "vhn", reads[-RECORD:])
+    return sfdr.held_record(folder / "sfdr.txt")
+
+
+def model_sfdr(sampler):
+    """Spectrum figures of the model on the sfdr stimulus, noise-free as the transient is."""
+    positive, negative = sine_sources(TONE_BIN * RATE / RECORD)
+    falls, reads = clock_times(SFDR_FALLS - RECORD, RECORD)
+    held_p, held_n = sampler.without("noise").sample(positive, negative, falls, reads)
+    return sfdr.figure_values(sfdr.spectrum_figures(held_p - held_n, TONE_BIN))
 
 
 def describe(name, side):
@@ -147,13 +151,7 @@ def main(argv):
     sampler = Sampler(readings["p"].side(), readings["n"].side(),
                       source_resistance=blocks.SOURCE_RESISTANCE, temperature=temperature)
 
-    # the model on the sfdr stimulus, noise-free as the transient is
-    positive, negative = sine_sources(TONE_BIN * RATE / RECORD)
-    falls, reads = clock_times(SFDR_FALLS - RECORD, RECORD)
-    quiet = sampler.without("noise")
-    held_p, held_n = quiet.sample(positive, negative, falls, reads)
-    model_figures = dict((name, value) for name, value, _ in
-                         sfdr.spectrum_figures(held_p - held_n, TONE_BIN))
+    model_figures = model_sfdr(sampler)
 
     # long record with kT/C noise
     positive, negative = sine_sources(LONG_BIN * RATE / LONG_RECORD)
@@ -180,7 +178,7 @@ def main(argv):
 
     # the transistors on the sfdr bench's own stimulus
     held = transistor_record(folder, includes)
-    transistors = dict((name, value) for name, value, _ in sfdr.spectrum_figures(held, TONE_BIN))
+    transistors = sfdr.figure_values(sfdr.spectrum_figures(held, TONE_BIN))
     delta = model_figures["sfdr_db"] - transistors["sfdr_db"]
     info.append(f"model minus transistors: SFDR {delta:+.3f} dB, THD "
                 f"{model_figures['thd_db'] - transistors['thd_db']:+.3f} dB")

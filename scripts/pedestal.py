@@ -9,12 +9,12 @@ MIN_LEVELS = 5
 MIN_SPAN = 1.5
 
 
-def main(argv=None):
-    args = waves.parse_args(argv, "pedestal.txt")
-    data = waves.read_wrdata(args.file, COLUMNS)
-    falls, reads = waves.sample_times(data["time"], data["clk"], args.skip)
+def pedestal_levels(path, skip=0.0):
+    """Held pedestal in mV at each source level in mV, from a pedestal.txt."""
+    data = waves.read_wrdata(path, COLUMNS)
+    falls, reads = waves.sample_times(data["time"], data["clk"], skip)
     if len(falls) == 0:
-        raise waves.WaveError(f"no samples after {args.skip} s")
+        raise waves.WaveError(f"no samples after {skip} s")
 
     source = waves.differential(data, "vsp", "vsn", falls)
     held = waves.differential(data, "vhp", "vhn", reads)
@@ -23,6 +23,12 @@ def main(argv=None):
     pedestal_mv = {}
     for level, value in zip(np.round(source * 1e3).astype(int), (held - source) * 1e3):
         pedestal_mv[level] = value
+    return pedestal_mv
+
+
+def main(argv=None):
+    args = waves.parse_args(argv, "pedestal.txt")
+    pedestal_mv = pedestal_levels(args.file, args.skip)
     levels = sorted(pedestal_mv)
     span = (levels[-1] - levels[0]) * 1e-3
     if len(levels) < MIN_LEVELS or span < MIN_SPAN:

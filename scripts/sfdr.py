@@ -53,6 +53,19 @@ def spectrum_figures(held, expected_bin):
     ]
 
 
+def held_record(path, skip=0.0):
+    """The last RECORD held differential values of an sfdr.txt written by the sfdr deck."""
+    data = waves.read_wrdata(path, COLUMNS)
+    _, reads = waves.sample_times(data["time"], data["clk"], skip)
+    if len(reads) < RECORD:
+        raise waves.WaveError(f"{len(reads)} samples after {skip} s, need {RECORD}")
+    return waves.differential(data, "vhp", "vhn", reads[-RECORD:])
+
+
+def figure_values(figures):
+    return {name: value for name, value, _ in figures}
+
+
 def add_arguments(parser):
     parser.add_argument("--bin", type=int, default=31, help="expected tone bin of the record")
 
@@ -61,13 +74,7 @@ def main(argv=None):
     args = waves.parse_args(argv, "sfdr.txt", add_arguments)
     if not 0 < args.bin <= RECORD // 2:
         raise waves.WaveError(f"--bin {args.bin} is outside 1..{RECORD // 2}")
-    data = waves.read_wrdata(args.file, COLUMNS)
-    _, reads = waves.sample_times(data["time"], data["clk"], args.skip)
-    if len(reads) < RECORD:
-        raise waves.WaveError(f"{len(reads)} samples after {args.skip} s, need {RECORD}")
-
-    held = waves.differential(data, "vhp", "vhn", reads[-RECORD:])
-    figures = spectrum_figures(held, args.bin)
+    figures = spectrum_figures(held_record(args.file, args.skip), args.bin)
     waves.report(figures)
     return {name: value for name, value, _ in figures}
 
