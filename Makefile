@@ -1,13 +1,27 @@
 # SWATH track-and-hold: main job, tests and design runs
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/swath.toml
 JOBS ?= 4
 
-.PHONY: all sampler model test pytest signoff logic flow tables body-options boot-corners crossings convergence layout layout-png layout-cells datasheet clean
+# Every target runs in the clone's own venv, made from requirements.txt on first use. The
+# benches' post scripts are started by signoff as python3, so the venv leads PATH.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export VIRTUAL_ENV := $(CURDIR)/$(VENV)
+
+.PHONY: venv all sampler model test pytest signoff logic flow tables body-options boot-corners crossings convergence layout layout-png layout-cells datasheet clean
 
 all: sampler
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 # whole sampler at typical, from power-up, with the held waveform
 sampler: layout
@@ -22,7 +36,7 @@ model: layout
 
 test: pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: layout
@@ -33,16 +47,16 @@ signoff: layout
 	done
 
 # sample sequencer: Icarus testbench and reset test, then the stock OpenROAD flow
-logic:
+logic: venv
 	$(PYTHON) scripts/logic.py
 
-flow:
+flow: venv
 	$(PYTHON) scripts/flow.py
 
-tables:
+tables: venv
 	$(PYTHON) scripts/tables.py
 
-body-options: layout
+body-options: layout venv
 	$(PYTHON) scripts/design_runs.py body --schematic --jobs $(JOBS)
 
 boot-corners: layout
@@ -56,19 +70,19 @@ convergence: layout
 
 # tables and curves of the README and datasheet, from the last whole signoff run
 RUN_LABEL ?= signoff run signoff/swath.toml at $(shell git rev-parse --short HEAD)
-datasheet:
+datasheet: venv
 	$(PYTHON) scripts/datasheet.py --run build/signoff/swath/spec --label "$(RUN_LABEL)"
 	$(PYTHON) scripts/curves.py --run build/signoff/swath/spec --body "$$(ls -dt build/design/body/schematic-* | head -1)" \
 		--label "$(RUN_LABEL)"
 
 # drawn core, its plot and the single devices checked on their own
-layout:
+layout: venv
 	$(PYTHON) layout/core.py --out build/layout/swath_core.gds
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/swath_core.gds doc/layout.png
 
-layout-cells:
+layout-cells: venv
 	$(PYTHON) layout/cells.py --out build/layout/cells
 	$(SIGNOFF) run layout/cells.toml --only drc
 	@for cell in t_nfet t_nfet_long t_nfet_lvt t_pfet t_pfet_long t_switch t_mim_small t_mim_large; do \

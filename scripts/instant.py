@@ -76,9 +76,12 @@ def period_start(index):
 
 def ramp(index):
     """Level index and direction (+1 rising) of each side in ramp period index."""
-    level, falling = divmod(index - WARM_UP, 2)
-    direction = -1 if falling else 1
-    return {"p": (level, direction), "n": (len(LEVELS) - 1 - level, -direction)}
+    # Both sides fall at one edge and rise at the next. The comparator load's tail keeps the
+    # highest input of the last few hundred ns at 125 C, so each side's rising ramp must follow
+    # its own falling ramp at that level, or the two sides see different loads.
+    level, rising = divmod(index - WARM_UP, 2)
+    direction = 1 if rising else -1
+    return {"p": (level, direction), "n": (len(LEVELS) - 1 - level, direction)}
 
 
 def source_points(side):
@@ -223,8 +226,17 @@ def cross(time, wave, level, direction, after):
     return float(time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k]))
 
 
+def require(volts, names):
+    missing = [name for name in names if name not in volts]
+    if missing:
+        raise InstantError(f"nodes missing from the data: {', '.join(missing)}")
+
+
 def read_edges(time, volts, vdd, thresholds):
     """The ramp edges of both sides, with the switch opening and hold rising."""
+    require(volts, [name for name in nodes() if not name.startswith("source")])
+    if len(thresholds) != len(LEVELS):
+        raise InstantError(f"{len(thresholds)} thresholds for {len(LEVELS)} levels")
     half = vdd / 2
     if time[-1] < PERIODS * PERIOD * (1 - 1e-6):
         raise InstantError(f"the data end at {time[-1] * 1e6:.3f} us, before "
@@ -278,7 +290,10 @@ def parts(delay):
 
 def line_excursion(time, volts, vdd, after):
     """Largest excursion of each shared clock line past vss or vdd, after the given time."""
+    require(volts, ["vdd"] + [f"xdut.{line}" for line in LINES])
     mask = time >= after
+    if not mask.any():
+        raise InstantError(f"no data after {after * 1e6:.3f} us")
     supply = volts["vdd"][mask]
     result = {}
     for line in LINES:
@@ -305,11 +320,11 @@ def analyse(time, volts, vdd, thresholds):
     moved = max(edges, key=lambda edge: edge.bottom_move)
     lines = line_excursion(time, volts, vdd, RAMP + PERIOD)
     worst_line = max(lines, key=lines.get)
-    info.append(f"tightest opening: side {tightest.side} at {LEVELS[tightest.level]} V, "
+    info.append(f"tightest opening: side {tightest.side} at {LEVELS[tightest.level]:g} V, "
                 f"open {(tightest.t_open - tightest.t_clk) * 1e9:.3f} ns and hold "
                 f"{(tightest.t_hold - tightest.t_clk) * 1e9:.3f} ns after clk")
     info.append(f"largest bottom-plate move before opening: side {moved.side} at "
-                f"{LEVELS[moved.level]} V, {moved.bottom_move * 1e3:.2f} mV")
+                f"{LEVELS[moved.level]:g} V, {moved.bottom_move * 1e3:.2f} mV")
     info.append("line excursion past a rail: " + ", ".join(
         f"{line} {value * 1e3:.1f} mV" for line, value in lines.items()))
     opens = [edge.t_open - edge.t_clk for edge in edges]
