@@ -48,6 +48,13 @@ LABELS = {
     "step_lag": "k·VDD plus step lag (own rows)",
     "step_lag_caphigh": "k·VDD plus step lag (own rows)",
     "input_hold": "Step 10 ns after clk falls (own row)",
+    "instant_even_tt": "Sampling delay over the range, even part (own rows)",
+    "instant_even": "Sampling delay over the range, even part (own rows)",
+    "instant_odd": "Sampling delay over the range, odd part (own row)",
+    "open_before_hold": "Switch open before hold rises, margin (own row)",
+    "bottom_plate_still": "Bottom plate from vin before the switch opens (own row)",
+    "clock_lines": "Clock lines past a rail (own row)",
+    "model_match_corners": "Model SFDR against the transistors, every corner (model, own row)",
     "powerup_gate_off": "Gate with clk idle at power-up (own row)",
 }
 SKIPPED = {"function_tt", "sfdr_tt_stretch", "powerup_input_low", "powerup_input_high"}

@@ -25,7 +25,8 @@ FIGURES = {
     "pedestal": ["var_mv"],
     "settle": ["err_mv"],
     "stress": ["v_max", "vgb_off_max", "jfwd_ramp_max", "jfwd_run_max"],
-    "boot_block": ["k", "tau_rise_ns", "t_sample_ns", "fall_margin_ns", "vgd_step_v"],
+    "boot_block": ["k", "tau_rise_ns", "vgd_step_v"],
+    "instant": ["even_ps", "odd_ns", "open_margin_ns", "bottom_move_mv", "line_excursion_mv"],
     "clkgen_block": ["t_sample_ns", "nov_fall_ns", "nov_rise_ns", "overshoot_mv"],
     "model": ["sfdr_db", "sfdr_transistors_db", "ron_mid_ohm", "aperture_mid_ns",
               "pedestal_var_mv"],
@@ -41,12 +42,13 @@ PROCESSES = ["ss", "ff", "sf", "fs"]
 SUPPLIES = [1.5, 1.95]
 TEMPERATURES = [-40, 125]
 PASSIVES = ["low", "high"]
-CROSSING_BENCHES = ["sfdr", "stress", "pedestal", "settle"]
+CROSSING_BENCHES = ["sfdr", "stress", "pedestal", "settle", "instant"]
 
 # the kit's other model set, at the skewed processes with typical passives
 MODEL_SET_PROCESSES = ["fs", "sf"]
-MODEL_SET_BENCHES = ["boot_block", "function"]
+MODEL_SET_BENCHES = ["boot_block", "instant", "function"]
 MODEL_SET_POST = {"function": ["scripts/function.py", "--skip", "5e-6"]}
+MODEL_SET_COMMANDS = {"instant": ["scripts/instant.py"]}
 KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice"
 KIT_RESCAP = "$PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_{0}__cap_{0}{1}.spice"
 
@@ -290,6 +292,8 @@ def absolute_includes(text, folder):
 
 def simulate_model_set(signoff_out, bench, corner, vdd, out):
     """Rerun the deck that signoff sim wrote with the .lib model set, through ngspice itself."""
+    if bench in MODEL_SET_COMMANDS:
+        return command_model_set(signoff_out, bench, corner, vdd, out)
     decks = sorted((signoff_out / "spec" / bench).glob("*/run.sp"))
     if len(decks) != 1:
         return {"figures": {}, "reason": f"{len(decks)} decks of signoff sim found, not one"}
@@ -317,6 +321,33 @@ def simulate_model_set(signoff_out, bench, corner, vdd, out):
             return {"figures": {}, "reason": post.stderr.strip()[:200]}
         text += post.stdout
     found = figures_of(text)
+    figures = {name: found[name] for name in FIGURES[bench] if name in found}
+    missing = [name for name in FIGURES[bench] if name not in found]
+    return {"figures": figures, "reason": f"no {', '.join(missing)}" if missing else "",
+            "folder": str(out.relative_to(ROOT))}
+
+
+def command_model_set(signoff_out, bench, corner, vdd, out):
+    """Rerun a command bench with the header that signoff sim wrote, on the .lib model set."""
+    headers = sorted((signoff_out / "spec" / bench).glob("*/header.spice"))
+    if len(headers) != 1:
+        return {"figures": {}, "reason": f"{len(headers)} headers of signoff sim found, not one"}
+    source = headers[0]
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    header = out / "header.spice"
+    text = absolute_includes(source.read_text(), source.parent)
+    header.write_text(model_set_deck(text, corner["process"], corner["rescap"]))
+    environment = dict(os.environ, SIGNOFF_DIR=str(out), SIGNOFF_VDD=str(vdd),
+                       SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(source.parent / "cells.spice"))
+    run = subprocess.run([sys.executable, *MODEL_SET_COMMANDS[bench]], cwd=ROOT,
+                         env=environment, capture_output=True, text=True)
+    (out / "command.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        return {"figures": {}, "reason": run.stderr.strip()[:200]}
+    found = figures_of(run.stdout)
     figures = {name: found[name] for name in FIGURES[bench] if name in found}
     missing = [name for name in FIGURES[bench] if name not in found]
     return {"figures": figures, "reason": f"no {', '.join(missing)}" if missing else "",
@@ -388,7 +419,7 @@ def body_table(workers):
 
 
 BOOT_FIGURES = [("k", "k", "{:.3f}"), ("tau_rise_ns", "gate rise, ns", "{:.1f}"),
-                ("t_sample_hi_ns", "sampling instant at 1.25 V, ns", "{:.2f}")]
+                ("vgd_step_v", "gate to hold node on a step, V", "{:.3f}")]
 
 
 def boot_table(workers):

@@ -62,6 +62,13 @@ The noise figure is kT/C of the hold nodes at every corner, because the kit's ch
 puts the `.noise` estimate 4 to 5 % below it (doc/failures.md). The worst crossings of process,
 supply, temperature and passives are in doc/crossings.md, with the drawn core extracted.
 
+The rows of the sampling instant come from the `instant` bench, which ramps the input through
+the sampling edge at five levels of each side and splits the effective sampling delay into an
+even part, which becomes HD3, and an odd part, which cancels between the sides. It also times
+the switch opening against `hold` and watches the bottom plate and the clock lines. On this core
+the turn-off is still tipped by a kick near the latch's trip point, so those rows are open
+(doc/failures.md has the two structures tried to replace it).
+
 The model's SFDR stands beside the transistors' at every corner below. Both come from one run of
 the `model` bench, which fits the model's terms to its block bench and then simulates the
 transistors on the stimulus of the `sfdr` bench (`model/`, explained in the datasheet).
@@ -81,7 +88,8 @@ transistors on the stimulus of the `sfdr` bench (`model/`, explained in the data
 <!-- end of model -->
 
 Extraction costs boost, and with it margin. The table compares the same netlists with the core
-as schematic (`signoff sim ... --schematic`) and extracted, one run each.
+as schematic (`signoff sim ... --schematic`) and extracted, one run each, at e4388e3, before the
+clock generator got its edge-rate capacitors (which add about 0.3 uW).
 
 | Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted |
 |---|---|---|---|---|

@@ -321,3 +321,90 @@ source), which is the coupling that `XCdelay` already holds down. Attempt 1 also
 fs, 1.95 V, 125 C with low passives. No attempt brings these crossings to 1.98 V, so the
 committed clock generator is unchanged and the row stays open with the figures of the committed
 design. A larger `XCdelay`, which would also lengthen the set pulse, was not tried.
+
+A fourth attempt, made with the clock lines held within 20 mV of the rails, is committed. The
+NOR's clock pull-down `XMtrack_nor_n1` is a low-VT device of 0.84 um, so `track_phase` starts to
+fall early in the `clk_b` rise, and `XMclk_b_cap` is 2.2/0.5 um, which slows that rise without
+delaying `track_b`. On the schematic, with the generator's own stress deck, the worst device is
+then `XMtrack_nor_p2` at 1.976 V at ss, 1.95 V, -40 C and 1.974 V at fs, 1.95 V, -40 C.
+`make crossings` was not rerun on it.
+
+## A pull of `fast` that could not flip the latch at 1.5 V, -40 C
+
+The first structure tried for a turn-off decided by the edge pulled `fast` down from a
+ground-referenced NMOS gated by `track_b`, through a cascode and a PMOS stop gated from the bottom
+plate, which stops the pull at the bottom plate plus |VTp| and draws nothing from it. Its first
+figures looked good (even part 8 ps at tt, 45 ps at ss_cold), but a text edit had left the old
+kick capacitor and its inverter in the prototype netlist, and the kick was doing the work. The
+reviewer of the structure found it. Without the kick, `fast` stops 0.65 to 1.0 V above the
+bottom plate, while the latch's trip at 1.5 V, -40 C needs it lower, because k·VDD is only
+1.28 to 1.34 V there. The switch then opened only when `hold` rose (-0.64 ns of margin at
+ss_cold, schematic). A low-VT stop, its n-well tied to `fast`, still stopped 0.65 V up. The pull
+was dropped for a kick onto a node of its own, `ctl`, which swings about 0.85 VDD whatever the
+thresholds, and which the latch holds on the bottom plate by DC once it has flipped.
+
+## A kick onto a node of its own, which lost the drawn core
+
+The second structure kept a kick from a local inverter on `track_b`, but into a node of its own,
+`ctl`, held at the top plate in track by a weak PMOS and carrying only gates. `ctl` then drove
+`XMup`, a PMOS from the top plate onto the latch, with most of VDD on its gate, and `XMinp` (so
+the input device opened first). The NMOS on the bottom plate went into an isolated p-well tied to
+that plate. On the schematic it did everything asked of it: even part of the instant 4.6 ps at
+tt, 23.8 ps at ss_cold and 44.5 ps at ss_cold with low passives, the switch open 0.6 to 1.7 ns
+after clk and at least 0.9 ns before `hold`, pedestal variation 0.10 mV at tt, SFDR 93.9 dB at
+fs, 1.5 V, -40 C with high passives, 4.0 uW. The core was drawn, with a deep n-well per side,
+and passed DRC and LVS.
+
+Extracted, it failed. The drawn `ctl` carries 19 fF of wiring against the 34 fF of `XCs`, the
+`latch` 18 fF and the top plate 35 fF. At track start the kick lifts `ctl` only to about half
+of VDD, so `XMup` is still on while the set pulse resets the latch, and the two fight for the
+whole time `XMrst` needs to bring `ctl` up to the top plate. That drains Cb: at ff_hot the boost
+was 1.30 V at vin = 0.25 V and 0.98 V at 1.25 V (k = 0.50), SFDR fell to 70.7 dB at ff_hot and
+60.4 dB at ss_cold (55.7 dB with low passives), and supply power rose to 6.7 uW. The same figures
+came back on the schematic with the drawn wire loads added by hand (k = 0.56 at ff_hot), so it
+is the structure and not the extraction.
+
+| Attempt, schematic with the drawn wire loads | k at ff_hot | ss_cold, low passives |
+|---|---|---|
+| as drawn | 0.56 | latch stalls at 0.58 V, switch opens 6.6 ns after clk, after `hold` |
+| `XMinp` split, its outer half gated by `fast`, `XMctl` at L = 4 um, `XCs` 6 x 6 um | 0.54 | as above |
+| `XMfp` back to 0.42/0.5 um, with `XCs` at 4 x 4 and 6 x 6 um | 0.46, 0.47 | as above |
+
+What it needs is a kick that falls at the sampling edge and rises again only once the top plate
+is being precharged, so that `ctl` can be held at the top plate through hold and track start.
+That is a local pulse generator and a second restore device, with a split `XMinp`, which would
+have to be drawn and reviewed again. There was no time for that here, so the committed core
+keeps its first turn-off, and every row of the sampling instant stays open on it.
+
+## Bottom plate 53 to 98 mV from vin before the switch opens, three attempts
+
+The plan asks that the bottom plate stay within 20 mV of vin until the switch opens. Every figure
+is the `instant` bench on the schematic of a structure tried, attempt 1 with the pull of `fast`
+and attempts 2 and 3 with the kick onto `ctl`.
+
+| Attempt | Change | tt | ss_cold | ff_hot | Pedestal variation, tt |
+|---|---|---|---|---|---|
+| 1 | `XMinp` gated by the switch gate, pull of `fast` | 26.5 mV | 18.8 mV | 36.2 mV | 2.97 mV |
+| 2 | `XMinp` gated by `fast` | 21.2 mV | 20.3 mV | 29.0 mV | 2.26 mV |
+| 3 | `XMinp` gated by `ctl`, the committed core | 80 mV | 53 mV | 98 mV | 0.10 mV |
+
+With `XMinp` still on while the latch flips (attempts 1 and 2), the latch's edge couples into
+the plates and flows out through `XMinp` into the input, which the switch is still tracking, so
+the held value carries it. That gives a pedestal that moves with vin by 2 to 3 mV, against the
+specification's 1 mV. With `XMinp` opening first, the plates float while the latch flips and
+take the coupled charge themselves. That moves the bottom plate further, but every device that
+decides the instant is referred to the plates (PMOS n-wells on the top plate, NMOS in the
+p-well of the bottom plate), so the move hardly depends on vin and the instant's even part stays
+at 5 ps at tt and 24 ps at ss_cold. Attempt 3 was the better trade, but its structure failed
+extracted (the note above), so the committed core, whose `XMinp` also opens first, keeps the
+row open with its own figure.
+
+## The hold line, 21.5 mV past a rail, against SFDR at 1.5 V, -40 C
+
+With the clock generator's edge-rate capacitors, the `hold` line still went 21.5 mV past a rail
+at ss, 1.95 V, 125 C with high passives, extracted, against the 20 mV of the `clock_lines` row.
+Its capacitor went from 3.2 to 4.2 um, which brought it to 19.2 mV. The slower `hold` edge costs
+SFDR where `hold` turns the switch off: 66.48 dB at fs, 1.5 V, -40 C with high passives against
+67.06 dB before (the specification's 66 dB still met), and 64.72 dB worst under mismatch there
+against 65.63 dB. Both SFDR figures belong to the turn-off, whose rows are open, so we kept the
+line within its row.
