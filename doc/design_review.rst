@@ -5,7 +5,14 @@ The plan was reviewed before design work (R1 to R10), and again later from the p
 specification alone (P1 to P4). The first circuit was then reviewed from its netlists, benches and
 waveforms (C1 to C10), and the bootstrap structure that replaced its turn-off was reviewed from the
 specification and that structure alone before it was built (S1 to S6). The behavioural model and
-the sequencer add their own findings (M1 to M4, Q1), from their first runs.
+the sequencer add their own findings (M1 to M4, Q1), from their first runs. The drawn core was
+then reviewed from its netlists, documents and extracted runs (A1 to A8), the plan's revised
+turn-off was reviewed from the plan alone (T1 to T9), and the two turn-off structures tried since
+were each given to a reviewer with the specification and the structure alone before they were
+built: a pull of ``fast`` from a ground-referenced sink (U1 to U8) and a kick onto a node of its
+own (W1 to W9). Neither is in the committed core. The first could not flip the latch at 1.5 V,
+-40 C, and the second was drawn but failed extracted (doc/failures.md), so the A rows that need a
+new turn-off stay open in ``signoff/pending``.
 This table keeps each finding, the case that fails, its severity, what was done and the bench
 or run that now covers it. The failing cases are from schematic runs of the circuit reviewed.
 The figures of the fixes are from the drawn core extracted where the row says so, and from
@@ -331,3 +338,238 @@ schematic runs otherwise, with the bench and corner named beside them.
      - The 5 % derate is set in the SDC, so the flow repairs to the same margins as the final
        timing.
      - ``flow`` (``flow_setup_slow`` to ``flow_route``)
+   * - A1
+     - Extracted core, tt: the down-kick moves ``fast`` by about 1.1 V of the 1.43 V between the
+       plates, near the latch's trip, so the latch regenerates over about 1 ns and 440 ps faster
+       at the top of the range (``XMln``, ``XMfn``, ``XMgb`` with body on vss). The effective
+       sampling delay has an even part of 60 ps at tt and 280 ps at fs, 1.5 V, -40 C, high
+       passives.
+     - serious
+     - Open. Two structures were tried and reviewed (U and W rows) and neither holds on the drawn
+       core. The committed core keeps its turn-off, and the ``instant`` bench now measures the
+       even part at every corner: 56.4 ps at tt and 297 ps at fs_cold_caphigh,
+       extracted.
+     - ``instant_even_tt``, ``instant_even``, ``instant_odd`` (in ``signoff/pending``)
+   * - A2
+     - Extracted core, ss_cold and fs, 1.5 V, -40 C: the latch flips only after ``hold`` rises, and
+       the switch opens 0.4 to 1.9 ns after ``hold`` has started to pull the bottom plate down.
+     - serious
+     - Open, as A1. The row measures the switch opening against ``hold`` by the switch's own
+       threshold: -2.50 ns at ss_cold_caplow, extracted. The input hold time
+       stays at 10 ns.
+     - ``open_before_hold`` (in ``signoff/pending``), ``input_hold``
+   * - A3
+     - doc/crossings.md: ``t_sample_ns`` and ``fall_margin_ns`` are dashes in every run with the
+       combined models, and ``fall_margin`` is negative in the kit's own library at fs and sf,
+       1.5 V.
+     - minor
+     - ``boot_block`` no longer measures the falling edge. ``make crossings`` runs the
+       ``instant`` bench at every crossing and in the kit's other model set, so the instant and
+       the opening come from one bench that fails when a figure is missing. The crossings table
+       was not regenerated after this change.
+     - ``make crossings`` (not rerun)
+   * - A4
+     - Supply power 5.39 uW extracted and 3.46 uW on the schematic, against the plan's 5 uW,
+       with no breakdown.
+     - minor
+     - The ``power`` bench puts the clock generator and the core on their own meters and splits
+       each into the 40 ns after each clk edge and the rest. Extracted at tt: 5.83 uW in all,
+       the clock generator 2.33 uW and each bootstrap 1.75 uW (0.87 after
+       the rising edge, 0.76 after the falling edge). Both are above their shares of the
+       plan's 5 uW (2 and 1.5 uW): the generator charges the edge-rate capacitors that hold its
+       lines near the rails and the drawn lines, and each bootstrap its kick and set-pulse
+       capacitors. The specification's 10 uW is met.
+     - ``power`` (``p_clkgen_uw``, ``p_boot_uw`` and their edges), datasheet
+   * - A5
+     - Model minus transistors, extracted: +3.3 dB at ss_cold, +4.8 dB there with low passives,
+       -7.8 dB at ff, 1.95 V, -40 C.
+     - minor
+     - A row of the project's own compares the two at every corner of the configuration. The
+       model takes one aperture delay per level from ramps, which cannot follow a turn-off set
+       by ``hold`` at the cold corners, so it stays open with the turn-off.
+     - ``model_match_corners`` (in ``signoff/pending``, 4.75 dB at ss_cold, 5.96 dB at ss_cold_caplow)
+   * - A6
+     - sf, 1.95 V, 125 C, low passives, extracted: 1.27 mV of curved pedestal variation with no
+       cause found.
+     - minor
+     - Traced, not fixed. The model's terms at that corner put it in the channel charge left on the
+       hold node, 3.14 fC at vin = 0.25 V against 2.56 and 2.54 fC at 0.75 and 1.25 V, while the
+       feedthrough (238 ppm) is flat. ``XMgb``, bodied on vss, pulls the gate fastest at the bottom
+       of the range, where more of the channel goes to the hold side. It goes with the turn-off of
+       A1.
+     - ``pedestal`` at ``sf_hot_high_caplow`` (in ``signoff/pending``)
+   * - A7
+     - A fresh clone: ``make`` fails before ``.ci/run`` has made its venv, because gdstk, numpy
+       and matplotlib are missing.
+     - minor
+     - The Makefile makes ``build/venv`` from requirements.txt on first use and puts it first on
+       PATH for every target, so ``make`` and ``make test`` each set themselves up.
+     - ``.ci/run`` (``make venv``, then ``make test``)
+   * - A8
+     - No row sees the bottom plate move before the switch opens (76 to 127 mV) or a clock line
+       past a rail.
+     - minor
+     - Rows of the project's own print both. The clock generator's lines now stay within
+       19.2 mV of the rails at every corner, extracted, after edge-rate capacitors on
+       every line. The bottom plate moves 403 mV at ss_cold_caplow, with its
+       three attempts in doc/failures.md.
+     - ``bottom_plate_still`` (in ``signoff/pending``), ``clock_lines``
+   * - T1
+     - An even part of 150 ps gives HD3 of b·A²·ω/4 = -72.8 dB.
+     - serious
+     - The even part is held to 20 ps at tt and 50 ps elsewhere.
+     - ``instant_even_tt``, ``instant_even``
+   * - T2
+     - The spread counts the odd part, which cancels between matched sides (243 ps at ff_hot,
+       93 dB from its curvature).
+     - serious
+     - The bench prints the even and odd parts apart, from a quadratic fit over five levels, and
+       both sides ramp in the same direction at each edge so that the comparator load's memory
+       treats them alike.
+     - ``instant_even``, ``instant_odd``
+   * - T3
+     - ff, 1.95 V, -40 C: ``hold`` rises about 0.9 ns after ``track_b``, so a fixed 1 ns margin
+       cannot be met.
+     - serious
+     - The row asks only that the switch open before ``hold`` rises, judged by its own
+       threshold at that level.
+     - ``open_before_hold``
+   * - T4
+     - A pull-down of ``fast`` from the edge stalls (pulled to the bottom plate) or overstresses
+       (pulled to vss).
+     - serious
+     - Confirmed by U1: the stop sits above the latch's trip at 1.5 V, -40 C.
+     - doc/failures.md
+   * - T5
+     - The classic discharge to vss puts about 2.8 V across ``XMres_b`` while the bottom plate
+       waits for ``hold``.
+     - serious
+     - Not tried. Both structures tried pull the gate only to the bottom plate, as the committed
+       core does.
+     - ``stress`` and its corner rows
+   * - T6
+     - k of 0.88 leaves no stress margin at 1.95 V.
+     - minor
+     - The step-lag rows hold k·VDD plus the measured lag to 1.90 V.
+     - ``step_lag``, ``step_lag_caphigh``
+   * - T7
+     - Targets stated twice with different numbers.
+     - minor
+     - The rows take their limits from the plan's budget table.
+     - signoff/swath.toml
+   * - T8
+     - "Open" at a fixed VGS of 0.45 V is early at ff_hot and late at ss_cold.
+     - minor
+     - The bench sweeps the switch at each level and corner and uses its threshold at 100 nA
+       per square with 50 mV across it.
+     - ``instant`` (``open_margin_ns``)
+   * - T9
+     - No net charge on the floating plates and no line past a rail have no figure.
+     - minor
+     - As A8.
+     - ``bottom_plate_still``, ``clock_lines``
+   * - U1
+     - Pull of ``fast`` alone, ss_cold: ``fast`` stops 0.94 to 1.01 V above the bottom plate and
+       the latch never flips, the switch opening only when ``hold`` rises (reviewer's runs,
+       schematic). A low-VT stop tied to ``fast`` still stops 0.65 V above the plate. The
+       prototype's own figures had been taken with the old kick still in the netlist.
+     - serious
+     - The pull was dropped (doc/failures.md).
+     - none, not built
+   * - U2
+     - ``XMinp`` gated by the switch gate: pedestal variation 2.73 mV at sf, 1.95 V, 125 C, low
+       passives and 2.96 mV at ff_hot (reviewer's runs, schematic).
+     - serious
+     - Dropped with the pull. In the kick onto ``ctl``, ``XMinp`` was gated by ``ctl`` so that it
+       opened first (0.10 mV at tt).
+     - none, not built
+   * - U3
+     - ``XMoffcas`` at 1.989 to 2.038 V when ``off_mid`` undershoots at track start.
+     - serious
+     - Dropped with the pull.
+     - none, not built
+   * - U4
+     - ss, 1.95 V, 125 C, high passives, falling step: ``fast`` lags the top plate by 0.31 V, so
+       ``XMln`` reaches 2.058 V.
+     - serious
+     - Dropped with the pull.
+     - none, not built
+   * - U5
+     - Step lag 2.003 V at ff_hot and 2.033 V with high passives, schematic.
+     - serious
+     - The rows run on the extracted core, where k is lower: 1.866 V at ff_hot with high
+       passives, committed core.
+     - ``step_lag``, ``step_lag_caphigh``
+   * - U6
+     - Bottom plate 26 to 36 mV from vin, ss_cold_caplow even part 59.9 ps, ``track`` 64 mV past
+       vdd at ss_cold_caplow.
+     - minor
+     - The lines were fixed in ``swath_clkgen`` (A8). The others went with the pull.
+     - ``clock_lines``
+   * - U7
+     - The isolated p-well has no p-well to deep n-well diode in the schematic (about 25 fF on the
+       bottom plate).
+     - minor
+     - The extraction gives no such device for LVS to match, so a drawn p-well needs it as a
+       wire load. Not built.
+     - none, not built
+   * - U8
+     - Supply ramp: the bottom plate rises 0.31 to 0.55 V above ``fast`` (p-well to n+).
+     - minor
+     - Not built.
+     - none, not built
+   * - W1
+     - Kick onto ``ctl`` with 20 fF of wiring on ``ctl``, ss_cold, low passives: ``ctl`` falls
+       only to 0.5 V above the bottom plate and the latch stays low until ``hold`` (reviewer's
+       runs, schematic with added wire loads).
+     - serious
+     - Confirmed on the drawn core, where ``ctl`` carries 19 fF. Not fixed (W2).
+     - doc/failures.md
+   * - W2
+     - Found on the drawn core after W1: at track start ``XMup`` is still on while the set pulse
+       resets the latch, which drains Cb. k is 0.50 at ff_hot and SFDR 60.4 dB at ss_cold,
+       extracted.
+     - serious
+     - The structure was not committed. A kick that rises only while the top plate is being
+       precharged, so that ``ctl`` can sit on the top plate through track start, would need a
+       local pulse generator and a second review.
+     - doc/failures.md
+   * - W3
+     - ``XCs`` hangs on the top plate in track and makes the boost fall by 62 mV per volt of vin at
+       ss_cold.
+     - minor
+     - Not built.
+     - none, not built
+   * - W4
+     - Bottom plate 53 to 122 mV from vin before the switch opens.
+     - serious
+     - As A8.
+     - ``bottom_plate_still``
+   * - W5
+     - clk held high through power-up, ff_hot, vin = 1.25 V: the side comes up with its latch high
+       and 0.33 V on Cb, and its first sample is wrong.
+     - minor
+     - Not built.
+     - none, not built
+   * - W6
+     - ``ctl`` up to 0.52 V above the top plate on a full-scale step in track, forward-biasing
+       ``XMrst``'s drain.
+     - minor
+     - Not built.
+     - none, not built
+   * - W7
+     - The deep n-well junction of the p-well is not in the netlist.
+     - minor
+     - As U7.
+     - none, not built
+   * - W8
+     - ``track`` 27.8 mV past a rail at ff, 1.95 V, -40 C.
+     - serious
+     - Edge-rate capacitors on every clock line in ``swath_clkgen``.
+     - ``clock_lines``
+   * - W9
+     - Stale comments in the proposed netlist, and the bootstrap's unused ``track`` port.
+     - minor
+     - The netlist was not committed. The ``track`` port stays, because the core's port list
+       is the plan's.
+     - none

@@ -451,8 +451,9 @@ def boot_table(workers):
             "`boot_block` bench at every corner of signoff/swath.toml, one `signoff sim` run each,",
             "no mismatch, with the core as schematic (`--schematic`) and as the drawn core",
             "extracted. k is the boost over the supply, the gate rise is its time constant after",
-            "clk rises, and the sampling instant is the delay from the clk falling edge to the",
-            "switch turning off with the input at the top of its range.", ""]
+            "clk rises, and the last column is the largest gate to hold node voltage on a",
+            "full-scale step in track (k·VDD plus the lag). The sampling instant is in the",
+            "`instant` rows of the signoff run.", ""]
     tail = ["", "Runs without a figure:", ""] + sorted(set(notes)) if notes else []
     return head + lines + tail, bool(notes)
 
