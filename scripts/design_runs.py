@@ -332,13 +332,18 @@ def command_model_set(signoff_out, bench, corner, vdd, out):
     headers = sorted((signoff_out / "spec" / bench).glob("*/header.spice"))
     if len(headers) != 1:
         return {"figures": {}, "reason": f"{len(headers)} headers of signoff sim found, not one"}
-    source = headers[0]
+    source = headers[0].resolve()
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
     header = out / "header.spice"
     text = absolute_includes(source.read_text(), source.parent)
-    header.write_text(model_set_deck(text, corner["process"], corner["rescap"]))
+    # ngspice expands no variable in a .lib line of an included file
+    kit_root = os.environ.get("PDK_ROOT", "")
+    if not kit_root:
+        return {"figures": {}, "reason": "PDK_ROOT is not set"}
+    header.write_text(model_set_deck(text, corner["process"], corner["rescap"])
+                      .replace("$PDK_ROOT", kit_root))
     environment = dict(os.environ, SIGNOFF_DIR=str(out), SIGNOFF_VDD=str(vdd),
                        SIGNOFF_HEADER=str(header),
                        SIGNOFF_NETLIST=str(source.parent / "cells.spice"))

@@ -220,3 +220,21 @@ def test_jobs_are_limited_to_the_cores():
         design_runs.main(["crossings", "--jobs", str((os.cpu_count() or 1) + 1)])
     with pytest.raises(SystemExit):
         design_runs.main(["crossings", "--jobs", "0"])
+
+
+def test_command_bench_in_the_model_set_needs_one_header(tmp_path):
+    (tmp_path / "spec" / "instant").mkdir(parents=True)
+    result = design_runs.command_model_set(tmp_path, "instant", {"process": "fs", "rescap": None},
+                                           1.5, tmp_path / "out")
+    assert result["figures"] == {}
+    assert "0 headers" in result["reason"]
+
+
+def test_command_bench_in_the_model_set_needs_the_combined_models(tmp_path):
+    folder = tmp_path / "spec" / "instant" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text("* no kit here\n.temp 27\n")
+    (folder / "cells.spice").write_text("* empty\n")
+    with pytest.raises(design_runs.DesignRunError, match="combined"):
+        design_runs.command_model_set(tmp_path, "instant", {"process": "fs", "rescap": None},
+                                      1.5, tmp_path / "out")

@@ -13,8 +13,8 @@ netlist and a digest of the sources.
 
 | Corner | sfdr_db as it is | sfdr_db tight | Difference (dB) |
 |---|---|---|---|
-| tt | 81.35 | 81.41 | +0.06 |
-| ss_cold | 74.28 | 74.07 | -0.21 |
-| fs_cold_caphigh | 66.97 | 66.49 | -0.47 |
+| tt | 81.44 | 81.58 | +0.14 |
+| ss_cold | 73.79 | 73.85 | +0.06 |
+| fs_cold_caphigh | 66.48 | 66.27 | -0.21 |
 
-The largest move is 0.47 dB, within the aim.
+The largest move is 0.21 dB, within the aim.
