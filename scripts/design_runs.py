@@ -320,6 +320,11 @@ def simulate_model_set(signoff_out, bench, corner, vdd, out):
         if post.returncode != 0:
             return {"figures": {}, "reason": post.stderr.strip()[:200]}
         text += post.stdout
+    return model_set_result(text, bench, out)
+
+
+def model_set_result(text, bench, out):
+    """The bench's figures found in a model-set run's output, and those missing."""
     found = figures_of(text)
     figures = {name: found[name] for name in FIGURES[bench] if name in found}
     missing = [name for name in FIGURES[bench] if name not in found]
@@ -352,11 +357,7 @@ def command_model_set(signoff_out, bench, corner, vdd, out):
     (out / "command.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         return {"figures": {}, "reason": run.stderr.strip()[:200]}
-    found = figures_of(run.stdout)
-    figures = {name: found[name] for name in FIGURES[bench] if name in found}
-    missing = [name for name in FIGURES[bench] if name not in found]
-    return {"figures": figures, "reason": f"no {', '.join(missing)}" if missing else "",
-            "folder": str(out.relative_to(ROOT))}
+    return model_set_result(run.stdout, bench, out)
 
 
 def run_all(jobs, workers):

@@ -2,7 +2,6 @@
 """Sampling-instant bench: ramps through the clk falling edge, the switch opening and the lines."""
 
 import argparse
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import stress  # noqa: E402
+import waves  # noqa: E402
 
 HIERARCHY = stress.HIERARCHY
 
@@ -38,7 +38,7 @@ PERIODS = WARM_UP + 2 * len(LEVELS)
 HELD_READ = 150e-9
 
 # time steps near every clk edge
-FINE_STEP = 5e-12
+FINE_STEP = stress.FINE_STEP
 FINE_BEFORE = 0.5e-9
 FINE_AFTER = 6e-9
 TMAX = 0.5e-9
@@ -137,7 +137,7 @@ def transient_deck(includes, vdd, title):
         "Xload vhp vhn vdd 0 swath_cmp_load",
         "",
         "* forced time points near the clk edges",
-        f"Vfine fine 0 {stress.pwl_text(fine_breakpoints())}",
+        f"Vfine fine 0 {stress.pwl_text(stress.breakpoint_points(fine_windows()))}",
         "Rfine fine 0 1k",
         "",
         ".control",
@@ -151,17 +151,6 @@ def transient_deck(includes, vdd, title):
         "",
     ]
     return "\n".join(text)
-
-
-def fine_breakpoints():
-    points = [(0.0, 0.0)]
-    level = 0.0
-    for start, end in fine_windows():
-        count = int(math.ceil((end - start) / FINE_STEP - 1e-9))
-        for k in range(count + 1):
-            level = 1e-3 - level
-            points.append((start + k * FINE_STEP, level))
-    return points
 
 
 def threshold_deck(includes, vdd, title):
@@ -304,10 +293,10 @@ def line_excursion(time, volts, vdd, after):
 
 def analyse(time, volts, vdd, thresholds):
     edges = read_edges(time, volts, vdd, thresholds)
-    figures, info = {}, []
-    even, odd = {}, {}
+    info = []
+    delays, even, odd = {}, {}, {}
     for side in SIDES:
-        delay = instants(edges, side)
+        delay = delays[side] = instants(edges, side)
         even[side], odd[side] = parts(delay)
         listed = ", ".join(f"{value * 1e9:.4f}" for value in delay)
         info.append(f"side {side}: effective delay {listed} ns at "
@@ -331,7 +320,7 @@ def analyse(time, volts, vdd, thresholds):
     figures = [
         ("even_ps", abs(even[worst_even]) * 1e12, 2),
         ("odd_ns", abs(odd[worst_odd]) * 1e9, 4),
-        ("delay_mid_ns", float(np.mean([instants(edges, side)[2] for side in SIDES])) * 1e9, 4),
+        ("delay_mid_ns", float(np.mean([delays[side][2] for side in SIDES])) * 1e9, 4),
         ("open_latest_ns", max(opens) * 1e9, 4),
         ("open_margin_ns", min(margins) * 1e9, 4),
         ("bottom_move_mv", moved.bottom_move * 1e3, 3),
@@ -372,17 +361,12 @@ def main(argv):
     figures, info = analyse(time, volts, vdd, thresholds)
     info.insert(0, "switch threshold " + ", ".join(f"{value:.3f}" for value in thresholds)
                 + " V at " + ", ".join(f"{level:g}" for level in LEVELS) + " V")
-    for line in info:
-        print(f"# {line}")
-    for name, value, digits in figures:
-        if not math.isfinite(value):
-            raise InstantError(f"{name} is not finite")
-        print(f"{name} = {value:.{digits}f}")
+    waves.report(figures, info)
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (InstantError, stress.StressError) as error:
+    except (InstantError, stress.StressError, waves.WaveError) as error:
         print(f"instant.py: {error}", file=sys.stderr)
         sys.exit(1)
