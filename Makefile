@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export VIRTUAL_ENV := $(CURDIR)/$(VENV)
 
-.PHONY: venv all sampler model test pytest signoff logic flow tables body-options boot-corners crossings convergence layout layout-png layout-cells datasheet clean
+.PHONY: venv all sampler model test pytest signoff logic flow tables body-options boot-corners crossings convergence temperatures layout layout-png layout-cells datasheet clean
 
 all: sampler
 
@@ -67,6 +67,9 @@ crossings: layout
 
 convergence: layout
 	$(PYTHON) scripts/design_runs.py convergence --jobs $(JOBS)
+
+temperatures: layout
+	$(PYTHON) scripts/design_runs.py temperatures --jobs $(JOBS)
 
 # tables and curves of the README and datasheet, from the last whole signoff run
 RUN_LABEL ?= signoff run signoff/swath.toml at $(shell git rev-parse --short HEAD)

@@ -9,10 +9,12 @@ the sequencer add their own findings (M1 to M4, Q1), from their first runs. The 
 then reviewed from its netlists, documents and extracted runs (A1 to A8), the plan's revised
 turn-off was reviewed from the plan alone (T1 to T9), and the two turn-off structures tried since
 were each given to a reviewer with the specification and the structure alone before they were
-built: a pull of ``fast`` from a ground-referenced sink (U1 to U8) and a kick onto a node of its
-own (W1 to W9). Neither is in the committed core. The first could not flip the latch at 1.5 V,
--40 C, and the second was drawn but failed extracted (doc/failures.md), so the A rows that need a
-new turn-off stay open in ``signoff/pending``.
+built: a pull of ``fast`` from a ground-referenced sink (U1 to U8) and a kick onto a node of
+its own (W1 to W9). Neither is in the core. The first could not flip the latch at 1.5 V, -40 C,
+and the second was drawn but failed extracted (doc/failures.md). The turn-off that replaced the
+first one adds an up-kick onto the latch from a second local inverter. It was given to a reviewer
+with the specification and the structure alone before it was built (K1 to K5), and the drawn
+core added two findings of its own (K6, K7).
 This table keeps each finding, the case that fails, its severity, what was done and the bench
 or run that now covers it. The failing cases are from schematic runs of the circuit reviewed.
 The figures of the fixes are from the drawn core extracted where the row says so, and from
@@ -573,3 +575,56 @@ schematic runs otherwise, with the bench and corner named beside them.
      - The netlist was not committed. The ``track`` port stays, because the core's port list
        is the plan's.
      - none
+   * - K1
+     - ss_cold with low passives, schematic with the drawn loads on ``fast``, ``latch`` and the
+       top plate: with ``XCup`` of 4 x 4 um the kick leaves ``latch`` 0.85 V above the bottom
+       plate, where ``XMgb`` conducts weakly. Even part 418 ps, odd part 0.60 ns.
+     - serious
+     - ``XCup`` of 6 x 6 um lifts ``latch`` by about 0.75 VDD, to the top plate there. Extracted:
+       even part 3.8 ps at ss_cold_caplow.
+     - ``instant_even``, ``instant_odd``, ``open_before_hold``
+   * - K2
+     - ff_hot with high passives, drawn loads, vin = 1.25 V: with ``XMfp`` at 0.42/1.5 um ``fast``
+       returns to the top plate too slowly at track start, ``XMlp`` drains Cb (1.10 to 1.33 V
+       between the plates) and the latch flips 61 ns into track. Settling error 0.779 mV.
+     - serious
+     - ``XMfp`` stays at 0.42/0.5 um. ``XMlp`` stays at 1 um, because at 2 um its fight with the
+       set device at track start took k at ff_hot from 0.74 to 0.65, extracted.
+     - ``settle``, ``instant``, ``boot_block`` (k)
+   * - K3
+     - ff, 1.95 V, -40 C, drawn loads: ``kick_up`` is pushed 64 mV past vdd through ``XCup`` as
+       the latch regenerates, 2.02 V across ``XMkup_n``.
+     - serious
+     - ``XMkup_p`` of 6 um, and ``XMkup_n`` of 2.2 um on a diffusion of its own. Extracted: 1.973 V
+       at ff, 1.95 V, -40 C.
+     - ``stress_cold``
+   * - K4
+     - Full-scale falling step in track, ff_hot with high passives: ``fast`` rises above the top
+       plate and forward-biases the drain of ``XMfp`` by 0.53 V (0.33 V before).
+     - minor
+     - As K2. With ``XMfp`` at 0.42/0.5 um it is 0.34 V, schematic with loads.
+     - ``stress`` (``jfwd_run_max``, printed, no row)
+   * - K5
+     - The bottom plate still moves 42 to 62 mV from vin before the switch opens, schematic with
+       loads, against 20 mV.
+     - minor
+     - Not met. The kicks put opposite charge on the plates, but ``XMinp`` opens first and the
+       plates float while the latch flips. The row stays in ``signoff/pending``.
+     - ``bottom_plate_still`` (in ``signoff/pending``)
+   * - K6
+     - Drawn core, ff, 1.95 V, -40 C: ``XCup`` over the PMOS row, its ``kick_up`` track beside
+       ``pre_g`` and the two risers side by side put 2.4 fF from ``kick_up`` and 1.9 fF from
+       ``latch`` onto ``pre_g``. ``XMpgucas`` held 2.19 V at the sampling edge.
+     - serious
+     - ``XCup`` sits above the rows, ``kick_up`` is the innermost riser, and the PMOS row's
+       tracks were reordered so that no track of ``pre_g`` lies beside ``kick_up`` or ``latch``.
+     - ``stress_cold``, ``stress_caphigh``
+   * - K7
+     - Drawn core, ff_hot with high passives: ``kick_up`` pulled down by ``kick`` falls with the
+       set pulse at track start and pushes ``latch`` 0.1 V below the rising bottom plate, so
+       ``XMlp`` holds 1.98 to 2.00 V. A weaker pull-down instead lets a full-scale step in track
+       drag ``kick_up`` 35 mV below vss through ``XCup``.
+     - serious
+     - ``XMkup_n`` is gated by ``set_delay``, which rises slowly after the set pulse, and ``XMln``
+       is 1 um. Extracted: 1.974 V at ff_hot with high passives, 1.974 V at ff_hot.
+     - ``stress``, ``stress_caphigh``

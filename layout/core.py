@@ -218,13 +218,15 @@ def mim(canvas, x0, y0, w, l, margin=0.14):
 BOOT = {
     # latch
     "Mlp": ("pfet", 1, 0.15, "latch", "fast", "top"),
-    "Mln": ("nfet", 0.42, 0.15, "latch", "fast", "bottom"),
+    "Mln": ("nfet", 1, 0.15, "latch", "fast", "bottom"),
     "Mfp": ("pfet", 0.42, 0.5, "fast", "latch", "top"),
     "Mfn": ("nfet_lvt", 1, 0.15, "fast", "latch", "bottom"),
 
     # kick driver
     "Mkick_n": ("nfet", 3, 0.15, "kick", "track_b", "vss"),
     "Mkick_p": ("pfet", 3, 0.15, "kick", "track_b", "vdd"),
+    "Mkup_n": ("nfet", 2.2, 0.15, "kick_up", "set_delay", "vss"),
+    "Mkup_p": ("pfet", 6, 0.15, "kick_up", "kick", "vdd"),
 
     # set pulse
     "Mdelay_starve": ("pfet", 0.42, 6, "delay_mid", "vss", "vdd"),
@@ -268,10 +270,10 @@ BOOT = {
 # that goes on to the band below the next row, and ptap:NET or ntap:NET is a tap.
 ROWS = [
     ("l", 0,
-     ["ptap:vss", "Mkick_n+Mkick_n", "^set_delay", "Mdelay_n+Mset_na+Mset_nb", "^set+", "|", "ntap:vdd",
-      "Mset_pa+Mset_pb+Mset_pb+Mset_pa+Mkick_p+Mkick_p", "Mdelay_p+Mdelay_starve"],
-     ["set_delay", "delay_mid", "set", "vdd", "kick", "vss"],
-     ["set_delay", "vss", "track_b"]),
+     ["ptap:vss", "Mkick_n+Mkick_n", "Mkup_n", "^kick", "^set_delay", "Mdelay_n+Mset_na+Mset_nb", "^set+", "|", "ntap:vdd",
+      "Mset_pa+Mset_pb+Mset_pb+Mset_pa+Mkick_p+Mkick_p+Mkup_p+Mkup_p+Mkup_p+Mkup_p", "Mdelay_p+Mdelay_starve"],
+     ["set_delay", "delay_mid", "set", "vdd", "kick", "vss", "kick_up"],
+     ["set_delay", "vss", "track_b", "kick"]),
     ("n", 0,
      ["switch<", "Minp<", "Mgb", "^gate+", "Mln", "^latch", "Mfn", "^fast", "^set",
       "Mon+Moncas+Moncas+Mon", "Mfcas+Mfoff+Mbot+Mpgd+Mpgcas+Mpgucas+Mpgu", "ptap:vss"],
@@ -279,8 +281,8 @@ ROWS = [
      ["gate", "latch", "set", "fast", "hold", "vdd", "hold_b"]),
     ("p", 6.5,
      ["ntap:top", "Mres_b+Mres_a+Mtop+Mpgp", "Mlp", "Mfp+Mpre+Mpreh"],
-     ["pre_g", "latch", "top", "fast", "vdd", "gate"],
-     ["latch", "bottom", "fast", "pre_g"]),
+     ["pre_g", "top", "latch", "vdd", "fast", "gate"],
+     ["kick_up", "latch", "bottom", "fast", "pre_g"]),
 ]
 
 # Nets whose tracks run to the axis, and the spine lines there from the axis outwards. The lines
@@ -291,6 +293,7 @@ SPINE_PITCH = 0.9
 # just clear of the rows that it passes. fast comes first and latch and fast stay apart here and
 # in every band, because load on fast and coupling to latch both weaken the kick at track start.
 RISERS = {
+    "kick_up": ["l.below", "p.above"],
     "fast": ["n.above", "p.below", "p.above"],
     "bottom": ["n.below", "p.above"],
     "latch": ["n.above", "p.below", "p.above"],
@@ -434,13 +437,15 @@ CAPS = {
     "Cbg": ("column", 0, 0.5, 8, 8, "bottom", ("n", "below"), -1.9, "vss", ("l", "below")),
     "Cgb": ("rows", 1.15, 18.9, 3, 3, "gate", ("p", "below"), 4.9, "bottom", ("p", "above")),
     "Cdn": ("rows", 2.75, 3.5, 4, 4, "fast", ("n", "below"), 5.9, "kick", ("l", "below")),
+    "Cup": ("rows", 8.15, 26.1, 6, 6, "latch", ("p", "above"), 7.9, "kick_up", ("p", "above")),
     "Cdelay_mid": ("rows", 12.55, 0.5, 2, 2, "delay_mid", ("l", "below"), -1.9, "vss",
                    ("l", "below")),
     "Cdelay": ("rows", 12.55, 4.1, 4, 4, "set_delay", ("l", "above"), -1.9, "vss",
                ("l", "above")),
 }
 # Cdn, Cdelay and Cdelay_mid sit over the kick driver and the set pulse devices, next to the
-# nets that they load.
+# nets that they load. Cup sits above the rows, clear of pre_g, which it lifted past 2 V when it
+# lay over the PMOS row.
 
 
 def stub(canvas, terminal, y, side):

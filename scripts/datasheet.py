@@ -23,6 +23,8 @@ CORNER_TITLES = {
     "fs_cold_caphigh": "fs, 1.5 V, -40 C, caps high",
     "sf_hot_high_caplow": "sf, 1.95 V, 125 C, caps low",
     "ss_hot_high_caphigh": "ss, 1.95 V, 125 C, caps high",
+    "ss_1v5_27c_caphigh": "ss, 1.5 V, 27 C, caps high",
+    "tt_1v5_27c": "tt, 1.5 V, 27 C",
 }
 
 # short labels of the README table, in its order
@@ -305,6 +307,13 @@ def fill(path, name, run, lines):
     path.write_text(pattern.sub(lambda _: block, text, count=1))
 
 
+def run_corners(values):
+    """Corners of the run, the titled ones in their order, then any other in the run's order."""
+    seen = list(dict.fromkeys(corner for by_corner in values.values() for corner in by_corner))
+    return [corner for corner in CORNER_TITLES if corner in seen] + [
+        corner for corner in seen if corner not in CORNER_TITLES]
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/swath/spec",
@@ -315,8 +324,7 @@ def main(argv):
     spec = Path(args.run)
     values = read_values(spec / "values.csv")
     rows = rows_of()
-    corners = [corner for corner in CORNER_TITLES
-               if any(corner in by_corner for by_corner in values.values())]
+    corners = run_corners(values)
     results = corner_table(values, rows, corners)
     logic = logic_table(values, rows)
     models = model_table(spec, corners)

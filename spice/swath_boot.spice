@@ -7,19 +7,28 @@
 XCb top bottom sky130_fd_pr__cap_mim_m3_1 w=18 l=14 $ SFDR at ss_cold with low capacitors, drawn
 
 * latch on the plates of Cb (latch high = switch off)
-XMlp latch fast top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, finishes the flip at the sampling edge
-XMln latch fast bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, off once the kick has pulled fast to the bottom plate
+XMlp latch fast top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ finishes the flip; at 2 um its fight with the set device at track start drained Cb (k 0.65 at ff_hot)
+XMln latch fast bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper, holds latch on the bottom plate against XCup at track start and on input steps
 XMfp fast latch top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the kick wins and fast moves kick little in track
 XMfn fast latch bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low VT, regenerates on 1.25 V between the plates at ss_cold
 
-* turn-off kick
-* track_b sees inverter gates only here. kick falls with track_b at the sampling edge and pulls
-* fast down, which opens XMinp and lets XMlp flip the latch. At track start it rises with the
-* set pulse, slower because of XCdn, and carries fast up towards the top plate, so XMlp stops
-* draining Cb into the set device.
+* turn-off kicks
+* track_b sees inverter gates only here. At the sampling edge kick falls and pulls fast down,
+* which opens XMinp, and kick_up rises one stage later and lifts latch most of the way to the top
+* plate, so the latch starts beyond its trip point at every corner instead of regenerating from
+* near it. The two kicks put opposite charge on the floating plates. At track start kick rises
+* with the set pulse, slower because of XCdn, and carries fast up towards the top plate, so XMlp
+* stops draining Cb into the set device.
 XMkick_n kick track_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds kick within 30 mV of vss as fast regenerates through XCdn
 XMkick_p kick track_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, holds kick at vdd while fast follows the rising plates
 XCdn fast kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* kick_up is pulled down by set_delay, not by kick, so it falls only as set_delay rises, well
+* after the set pulse has reset the latch. Pulled down with kick, it pushed latch below the
+* rising bottom plate and put 1.98 to 2.00 V across XMlp at ff_hot with high capacitors.
+XMkup_n kick_up set_delay vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ holds kick_up within 30 mV of vss as latch follows a full-scale step
+XMkup_p kick_up kick vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ holds kick_up at vdd as latch regenerates at ff, 1.95 V, -40 C
+XCup latch kick_up sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ lifts latch by about 0.75 VDD, which reaches the top plate at ss_cold with low capacitors
 
 * set pulse
 * set = NOR(track_b, set_delay) is high from the track_b falling edge until set_delay has risen

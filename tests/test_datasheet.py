@@ -64,6 +64,12 @@ def test_misses_in_both_directions(row, value, expected):
     assert datasheet.missed(row, value) is expected
 
 
+def test_run_corners_keep_a_corner_without_a_title():
+    values = {"sfdr": {"extra": [70.0], "ss_cold": [73.0], "tt": [81.0]},
+              "power": {"tt": [5.8]}}
+    assert datasheet.run_corners(values) == ["tt", "ss_cold", "extra"]
+
+
 def test_corner_table_bolds_misses_and_shares_labels():
     rows = {"stress": {"max": 1.98, "unit": "V"}, "stress_slow": {"max": 1.98, "unit": "V"},
             "sfdr": {"min": 66, "unit": "dB"}}

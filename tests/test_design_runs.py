@@ -57,6 +57,52 @@ def test_model_set_corners_are_the_skewed_processes():
     assert set(corners).isdisjoint(design_runs.crossing_corners())
 
 
+def test_temperature_sweep_corners():
+    corners = design_runs.sweep_corners()
+    assert len(corners) == 3 * len(design_runs.SWEEP_TEMPERATURES)
+    assert corners["ss_1v5_27c_caphigh"] == dict(process="ss", vdd=1.5, temp=27, rescap="high")
+    assert corners["ff_1v5_0c_caplow"] == dict(process="ff", vdd=1.5, temp=0, rescap="low")
+    assert corners["tt_1v5_m40c"] == dict(process="tt", vdd=1.5, temp=-40, rescap=None)
+    assert set(corners).isdisjoint(design_runs.crossing_corners())
+
+
+def fake_sweep(monkeypatch, tmp_path, figures):
+    """The temperature table on made-up sfdr figures, one per corner name."""
+    monkeypatch.setattr(design_runs, "build_folder", lambda table: tmp_path)
+
+    def run_all(jobs, workers):
+        results = {}
+        for key, _, _ in jobs:
+            figure = figures.get(key)
+            results[key] = {"figures": {} if figure is None else {"sfdr_db": figure},
+                            "reason": "" if figure is not None else "no figure printed"}
+        return results
+
+    monkeypatch.setattr(design_runs, "run_all", run_all)
+    return design_runs.temperature_table(1)
+
+
+@pytest.mark.parametrize("low, high", [("ss_1v5_20c_caphigh", "tt_1v5_85c"),
+                                       ("tt_1v5_85c", "ss_1v5_20c_caphigh")])
+def test_temperature_table_names_the_lowest(monkeypatch, tmp_path, low, high):
+    figures = {name: 80.0 for name in design_runs.sweep_corners()}
+    figures[low], figures[high] = 62.5, 95.0
+    lines, failed = fake_sweep(monkeypatch, tmp_path, figures)
+    text = "\n".join(lines)
+    assert not failed
+    assert f"The lowest figure is 62.50 dB, at {low}." in " ".join(text.split())
+    assert "| ss, high | 80.00 |" in text
+
+
+def test_temperature_table_fails_on_a_missing_figure(monkeypatch, tmp_path):
+    figures = {name: 80.0 for name in design_runs.sweep_corners()}
+    del figures["ff_1v5_45c_caplow"]
+    lines, failed = fake_sweep(monkeypatch, tmp_path, figures)
+    assert failed
+    assert "- ff_1v5_45c_caplow: no figure printed" in lines
+    assert "| ff, low |" in "\n".join(lines) and " - |" in "\n".join(lines)
+
+
 def test_crossings_add_corners(tmp_path):
     base = (ROOT / "signoff/swath.toml").read_text()
     corners = {**design_runs.crossing_corners(), **design_runs.model_set_corners()}

@@ -408,3 +408,49 @@ SFDR where `hold` turns the switch off: 66.48 dB at fs, 1.5 V, -40 C with high p
 67.06 dB before (the specification's 66 dB still met), and 64.72 dB worst under mismatch there
 against 65.63 dB. Both SFDR figures belong to the turn-off, whose rows are open, so we kept the
 line within its row.
+
+## SFDR of 62.5 dB at 1.5 V and 27 C, and the up-kick onto the latch
+
+The configuration's corners sat at the temperature ends, and the sfdr bench gave 73.8 dB at
+ss, 1.5 V, -40 C and 76 dB at 125 C. Between the ends it was lower: 62.54 dB at ss, 1.5 V, 27 C
+with high passives (`signoff sim signoff/swath.toml sfdr --corner ss_cold --at temp=27`, drawn
+core extracted). The `instant` bench there gave an even part of 424 ps and an odd part of 1.60 ns,
+and the switch opened 1.27 ns after `hold` rose. The spectrum was odd-order, as the even part
+predicts (HD3 of about b·A²·ω/4).
+
+The kick left `fast` 0.22 to 0.34 V above the bottom plate, so `XMlp` had about 0.3 V of
+overdrive on the 1.3 V between the plates. It lifted `latch`, loaded by 25 fF, at 0.2 to 0.4 V/ns,
+while `XMfp` pulled `fast` back up and `XCdn` slowed the regeneration of `fast`. `XMgb`, bodied on
+vss, then turned on when that slow ramp crossed its threshold, which rises with vin, so the
+opening moved from 1.4 ns (vin = 1.25 V) to 3.0 ns (0.25 V) after clk, and where `hold` came
+first it opened the switch instead. These were tried first, each an edit of the extracted
+netlist, the `instant` bench at ss, 1.5 V, 27 C:
+
+| Attempt | Change | Even part | Opening against hold |
+|---|---|---|---|
+| 1 | `XMfp` 0.42/1.5 um | 285 ps | 1.06 ns after |
+| 2 | `XMlp` 2 um | 261 ps | 0.27 ns before |
+| 3 | `XMgb` low-VT | 449 ps | 1.09 ns after |
+| 4 | `XMlp` low-VT, 1/0.35 um | 65 ps | 1.70 ns before |
+| 5 | `XMln`, `XMfn` and `XMgb` bodied on the bottom plate, with `XMfp` 0.42/1.5 um | 314 ps | 0.82 ns after |
+
+Attempt 5 shows that the body effect is not the main cause. The boost also falls by 85 mV over
+the range, and any such difference moves a latch that regenerates from near its trip point by
+nanoseconds. The latch has to start beyond its trip point instead. A second local inverter,
+`kick_up`, now lifts `latch` through `XCup` at the sampling edge while `kick` pulls `fast` down
+(doc/design_review.rst, rows K1 to K7). These were the steps to it, `instant` and `stress` on the
+extracted core at the corners named:
+
+| Step | Change | What it gave |
+|---|---|---|
+| 1 | `XCup` 4 x 4 um, `XMlp` 2 um, `XMfp` 0.42/1.5 um (edit of the extracted netlist) | 2 ps at ss, 1.5 V, 27 C, but the boost collapsed at ff_hot: `fast` came back to the top plate too slowly at track start and `XMlp` drained Cb |
+| 2 | `XMfp` back to 0.42/0.5 um | 9 ps at ss, 1.5 V, 27 C, 377 ps at ss_cold with low passives, where the kick left `latch` 0.85 V above the bottom plate and `XMgb` set the instant |
+| 3 | `XCup` 6 x 6 um, drawn over the PMOS row | 3 to 21 ps at every corner tried, 92.3 dB at ss, 1.5 V, 27 C; 2.19 V across `XMpgucas` at ff, 1.95 V, -40 C, from the `kick_up` plate and track beside `pre_g`; k 0.65 at ff_hot |
+| 4 | `XCup` above the rows, tracks reordered, `XMlp` back to 1 um | k 0.74 at ff_hot; 2.03 V across `XMpgucas` from the `kick_up` riser beside that of `pre_g`, then, with `kick_up` the innermost riser, 1.99 to 2.00 V across `XMlp` at track start, where `kick_up` pushed `latch` below the rising bottom plate |
+| 5 | `XMln` 1 um, `kick_up` pull-down of 1.5, 2.2 and 3 um | 1.98 to 2.00 V either way: a weak pull-down lets a full-scale step in track drag `kick_up` below vss through `XCup`, a strong one pushes `latch` below the bottom plate at track start |
+| 6 | `XMkup_n` 2.2 um gated by `set_delay`, `XMkup_p` 6 um | 1.973 to 1.974 V at ff_hot, ff_hot with high passives and ff, 1.95 V, -40 C; even part 2.8 ps at tt and 3.8 ps at ss_cold with low passives |
+
+`XCup` of 5 x 5 um with the step 6 driver gave 104 ps at ss_cold with low passives, so it stays at
+6 x 6 um. The committed core is step 6. Its figures at every corner are in the results of the
+README and the datasheet, and doc/temperatures.md has the SFDR across the temperature range at
+1.5 V. The two corners of this failure are corners of signoff/swath.toml.
