@@ -327,11 +327,12 @@ schematic runs otherwise, with the bench and corner named beside them.
      - Planted slips at tt: a gate pull-down ten times too long or a switch ten times too wide
        keep the model's SFDR above 76 dB, and a tenfold smaller Cb stops the block bench.
      - minor
-     - The model fault is a latch PMOS drawn ten times too long, which drives the model's SFDR
-       below 66 dB. A row of the project's own holds the model's SFDR at tt to the
-       specification's 66 dB, because a model that follows the circuit passes ``model_match``
-       under any slip.
-     - ``model_sfdr``, ``faults`` (``tests/faults/model_latch.patch``)
+     - A row of the project's own holds the model's SFDR at tt to the specification's 66 dB,
+       because a model that follows the circuit passes ``model_match`` under any slip. With the
+       up-kick the latch PMOS drawn ten times too long no longer shows, so the model fault is the
+       kick capacitor's bottom plate drawn on vss, which a second row catches through the model's
+       pedestal variation at tt (12.1 mV against 1 mV).
+     - ``model_sfdr``, ``model_pedestal``, ``faults`` (``tests/faults/model_kick.patch``)
    * - Q1
      - Sequencer flow with the derate only in the final timing: the flow repaired to margins
        without derate, and the derated check then found -0.042 ns of removal slack on the reset
@@ -347,19 +348,18 @@ schematic runs otherwise, with the bench and corner named beside them.
        sampling delay has an even part of 60 ps at tt and 280 ps at fs, 1.5 V, -40 C, high
        passives.
      - serious
-     - Open. Two structures were tried and reviewed (U and W rows) and neither holds on the drawn
-       core. The committed core keeps its turn-off, and the ``instant`` bench now measures the
-       even part at every corner: 56.4 ps at tt and 297 ps at fs_cold_caphigh,
-       extracted.
-     - ``instant_even_tt``, ``instant_even``, ``instant_odd`` (in ``signoff/pending``)
+     - Two structures were tried and reviewed (U and W rows) and neither held on the drawn core.
+       The third, an up-kick onto the latch (K rows), starts the latch beyond its trip point.
+       Extracted: even part 2.8 ps at tt and 22 ps at most at every corner.
+     - ``instant_even_tt``, ``instant_even``, ``instant_odd``
    * - A2
      - Extracted core, ss_cold and fs, 1.5 V, -40 C: the latch flips only after ``hold`` rises, and
        the switch opens 0.4 to 1.9 ns after ``hold`` has started to pull the bottom plate down.
      - serious
-     - Open, as A1. The row measures the switch opening against ``hold`` by the switch's own
-       threshold: -2.50 ns at ss_cold_caplow, extracted. The input hold time
-       stays at 10 ns.
-     - ``open_before_hold`` (in ``signoff/pending``), ``input_hold``
+     - As A1. The row measures the switch opening against ``hold`` by the switch's own
+       threshold: 0.96 ns at least, at ff, 1.95 V, -40 C, extracted. The input hold time stays
+       at 10 ns.
+     - ``open_before_hold``, ``input_hold``
    * - A3
      - doc/crossings.md: ``t_sample_ns`` and ``fall_margin_ns`` are dashes in every run with the
        combined models, and ``fall_margin`` is negative in the kit's own library at fs and sf,
@@ -386,10 +386,11 @@ schematic runs otherwise, with the bench and corner named beside them.
      - Model minus transistors, extracted: +3.3 dB at ss_cold, +4.8 dB there with low passives,
        -7.8 dB at ff, 1.95 V, -40 C.
      - minor
-     - A row of the project's own compares the two at every corner of the configuration. The
-       model takes one aperture delay per level from ramps, which cannot follow a turn-off set
-       by ``hold`` at the cold corners, so it stays open with the turn-off.
-     - ``model_match_corners`` (in ``signoff/pending``, 4.75 dB at ss_cold, 5.96 dB at ss_cold_caplow)
+     - A row of the project's own compares the two at every corner of the configuration. With
+       the up-kick no corner turns off by ``hold``, and the cold corners are within 2.4 dB,
+       extracted. Where both are above 90 dB the model is 3.1 to 12.2 dB below the
+       transistors at five corners, so the row stays open.
+     - ``model_match_corners`` (in ``signoff/pending``)
    * - A6
      - sf, 1.95 V, 125 C, low passives, extracted: 1.27 mV of curved pedestal variation with no
        cause found.
@@ -413,9 +414,15 @@ schematic runs otherwise, with the bench and corner named beside them.
      - minor
      - Rows of the project's own print both. The clock generator's lines now stay within
        19.2 mV of the rails at every corner, extracted, after edge-rate capacitors on
-       every line. The bottom plate moves 403 mV at ss_cold_caplow, with its
-       three attempts in doc/failures.md.
+       every line. The bottom plate moves 83 to 143 mV with the up-kick, extracted, with the
+       attempts in doc/failures.md.
      - ``bottom_plate_still`` (in ``signoff/pending``), ``clock_lines``
+   * - A9
+     - ss, 1.5 V, 27 C, high passives, extracted: SFDR 62.5 dB, where the kick and ``hold`` raced
+       near the latch's trip point. The configuration's corners sat at the temperature ends.
+     - serious
+     - The up-kick (K rows): 99.5 dB there. Corners at 1.5 V and 27 C.
+     - ``sfdr``, doc/temperatures.md
    * - T1
      - An even part of 150 ps gives HD3 of b·A²·ω/4 = -72.8 dB.
      - serious

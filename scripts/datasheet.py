@@ -25,6 +25,7 @@ CORNER_TITLES = {
     "ss_hot_high_caphigh": "ss, 1.95 V, 125 C, caps high",
     "ss_1v5_27c_caphigh": "ss, 1.5 V, 27 C, caps high",
     "tt_1v5_27c": "tt, 1.5 V, 27 C",
+    "tt_1v5_125c": "tt, 1.5 V, 125 C",
 }
 
 # short labels of the README table, in its order

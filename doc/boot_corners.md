@@ -10,12 +10,14 @@ full-scale step in track (k·VDD plus the lag). The sampling instant is in the
 
 | Corner | k, schematic | k, extracted | gate rise, ns, schematic | gate rise, ns, extracted | gate to hold node on a step, V, schematic | gate to hold node on a step, V, extracted |
 |---|---|---|---|---|---|---|
-| tt | 0.879 | 0.797 | 3.6 | 5.3 | 1.891 | 1.721 |
-| ss_cold | 0.879 | 0.813 | 11.3 | 17.1 | 1.574 | 1.442 |
-| ff_hot | 0.839 | 0.740 | 2.0 | 3.0 | 1.992 | 1.790 |
-| ss_cold_caplow | 0.875 | 0.775 | 8.7 | 16.4 | 1.563 | 1.364 |
-| ff_hot_caphigh | 0.849 | 0.771 | 2.6 | 3.6 | 2.019 | 1.866 |
-| ff_cold_high | 0.881 | 0.802 | 2.6 | 3.8 | 1.990 | 1.827 |
-| fs_cold_caphigh | 0.877 | 0.799 | 6.9 | 10.6 | 1.566 | 1.409 |
-| sf_hot_high_caplow | 0.864 | 0.764 | 2.7 | 4.1 | 2.043 | 1.830 |
-| ss_hot_high_caphigh | 0.878 | 0.808 | 3.6 | 4.9 | 2.086 | 1.931 |
+| tt | 0.874 | 0.773 | 3.6 | 5.6 | 1.838 | 1.638 |
+| ss_cold | 0.878 | 0.805 | 11.4 | 18.0 | 1.534 | 1.399 |
+| ff_hot | 0.822 | 0.700 | 2.1 | 3.2 | 1.920 | 1.672 |
+| ss_cold_caplow | 0.875 | 0.767 | 8.7 | 17.3 | 1.527 | 1.330 |
+| ff_hot_caphigh | 0.834 | 0.738 | 2.7 | 3.8 | 1.948 | 1.756 |
+| ff_cold_high | 0.876 | 0.783 | 2.7 | 4.0 | 1.948 | 1.759 |
+| fs_cold_caphigh | 0.875 | 0.786 | 7.0 | 11.2 | 1.523 | 1.360 |
+| sf_hot_high_caplow | 0.852 | 0.731 | 2.8 | 4.4 | 1.977 | 1.723 |
+| ss_hot_high_caphigh | 0.867 | 0.777 | 3.7 | 5.2 | 2.013 | 1.820 |
+| ss_1v5_27c_caphigh | 0.876 | 0.794 | 8.9 | 13.7 | 1.545 | 1.391 |
+| tt_1v5_27c | 0.872 | 0.764 | 6.4 | 11.1 | 1.544 | 1.340 |

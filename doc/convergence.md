@@ -13,8 +13,8 @@ netlist and a digest of the sources.
 
 | Corner | sfdr_db as it is | sfdr_db tight | Difference (dB) |
 |---|---|---|---|
-| tt | 81.44 | 81.58 | +0.14 |
-| ss_cold | 73.79 | 73.85 | +0.06 |
-| fs_cold_caphigh | 66.48 | 66.27 | -0.21 |
+| tt | 103.79 | 104.39 | +0.60 |
+| ss_cold | 97.87 | 100.12 | +2.25 |
+| fs_cold_caphigh | 90.25 | 91.55 | +1.30 |
 
-The largest move is 0.21 dB, within the aim.
+The largest move is 2.25 dB, beyond the aim.

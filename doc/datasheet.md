@@ -2,11 +2,11 @@
 
 SWATH is a differential track-and-hold for the 10-bit telemetry SAR converter of a
 power-management chip on SKY130 (`sky130A`). It samples a 2 Vpp differential input at 2 MS/s
-onto two 1 pF MIM capacitors, from one supply of 1.5 to 1.95 V, over -40 to 125 C. Each side
-has a low-VT NMOS switch whose gate is bootstrapped, so that its gate-source voltage stays near
-k·VDD whatever the input. Only 1.8 V devices and cap_mim_m3_1 are used, and no device is ever
-asked to hold more than 1.98 V. A small digital sequencer makes the sample clock from a 40 MHz
-system clock.
+onto two 1 pF MIM capacitors, from one supply of 1.5 to 1.95 V, over -40 to 125 C. Each side has
+a low-VT NMOS switch whose gate is bootstrapped, so that its gate-source voltage stays near
+k·VDD whatever the input. Only 1.8 V devices and cap_mim_m3_1 are used, and no device holds more
+than 1.98 V at 1.95 V, fast, 125 C with the clk drive given under Timing. A small digital
+sequencer makes the sample clock from a 40 MHz system clock.
 
 ```
                       sys_clk ──► swath_seq ──► clk ──► swath_clkgen ──► track, track_b, hold, hold_b
@@ -57,11 +57,12 @@ its terms fitted to block simulations of the extracted core at the same corner.
 
 Every row not marked model is from the transistors, with the core extracted. The first three
 corners are the specification's (typical; slow, 1.5 V, -40 C; fast, 1.95 V, 125 C, with the
-passives following the transistors). The others are our own: the two with the
-passives against the transistors, fast at 1.95 V and -40 C for the fastest edges, and the worst
-crossings of process, supply, temperature and passives for SFDR, pedestal and device voltage
-(doc/crossings.md). Bold figures miss their limit and are listed in `signoff/pending`, which
-also gives the three attempts made on each (doc/failures.md).
+passives following the transistors). The others are our own: the two with the passives against
+the transistors, fast at 1.95 V and -40 C for the fastest edges, and the worst crossings of
+process, supply, temperature and passives for SFDR, pedestal and device voltage
+(doc/crossings.md), and three at 1.5 V between the temperature ends, where the previous turn-off
+lost its SFDR (doc/temperatures.md). Bold figures miss their limit and are listed in
+`signoff/pending`, which also gives the attempts made on each (doc/failures.md).
 
 The sequencer is judged in Icarus and after the stock OpenROAD flow on sky130hd.
 
@@ -120,7 +121,7 @@ The sequencer (`rtl/swath_seq.sv`) is a separate digital block on the converter'
 | rst_n | in | asynchronous reset, active low; holds clk and sample low |
 | enable | in | sampling on |
 | track_cycles[4:0] | in | track length in system clocks, 8 (200 ns) by design; 0 reads as 1 and 20 to 31 as 19 |
-| clk | out | to the track-and-hold, straight from a register |
+| clk | out | to the track-and-hold, through the flow's output buffer (sky130_fd_sc_hd__clkdlybuf4s50_1) |
 | sample | out | one system clock wide, one system clock (25 ns) after clk falls |
 
 ## Timing
@@ -181,19 +182,21 @@ changed three things.
 
 VGS is constant but VT is not. With the body on vss, VT rises with the source voltage, so the
 overdrive, the on-resistance, the channel charge and the instant at which the switch turns off
-all move with the input. We keep the body on vss and use the low-VT device (nfet_01v8_lvt,
-W = 1.2 um, L = 0.15 um), because the standard device left 67 dB of SFDR at fs, 1.5 V, -40 C
-with low passives on the drawn core. The aperture delay, which moves with the input, is the
-largest term of the model's SFDR (see below).
+all move with the input. We keep the body on vss and use the low-VT device (nfet_01v8_lvt, W =
+1.2 um, L = 0.15 um), because the standard device left 67 dB of SFDR at fs, 1.5 V, -40 C with
+low passives on the drawn core. The aperture delay, which moves with the input, is one of the
+two largest terms of the model's SFDR at tt, with the injected charge (see below).
 
 The alternative puts the switch in an isolated p-well in deep n-well, with the body tied to the
 bottom plate, so the body follows the input in track and VT stays flat
 (`spice/swath_switch_dnw.spice`, `spice/swath_core_dnw.spice`). Its cost is the hold-side
 junction, through which the body's fall from vin to vss after the sampling edge reaches the hold
 node, so the pedestal grows and the switch must be narrow (W = 0.5 um). Both options on the same
-bootstrap, as schematics, are compared below. At tt the deep n-well switch loses 23 dB of SFDR,
-its pedestal varies by 2.9 mV and a device reaches 2.13 V, while at 1.5 V, slow, -40 C the two
-options are level. Its body junction is also forward-biased by up to 0.73 V in operation.
+bootstrap, as schematics, are compared below. These runs were made on the bootstrap before its
+up-kick onto the latch and were not repeated on the current one. At tt the deep n-well switch
+loses 23 dB of SFDR, its pedestal varies by 2.9 mV and a device reaches 2.13 V, while at 1.5 V,
+slow, -40 C the two options are level. Its body junction is also forward-biased by up to 0.73 V
+in operation.
 
 <!-- body: generated by scripts/datasheet.py from doc/body_options.md (make body-options); do not edit -->
 | Bench | Corner | Figure | plain | dnw |
@@ -240,6 +243,7 @@ it, and every device that must block a boosted node is cascoded or referred to a
 |---|---|---|
 | Latch on the plates of Cb (XMlp, XMln, XMfp, XMfn) | switches the gate driver | supplied from top and bottom, so no latch device sees more than the voltage across Cb |
 | XMgb | pulls the gate to the bottom plate at the sampling edge | the gate is never pulled to vss while the top plate is boosted |
+| XMkup_n, gated by set_delay | pulls kick_up down only after the set pulse at track start | the up-kick's fall never pushes the latch below the rising bottom plate, so XMlp stays within its rating |
 | XMbot (slow) | takes the bottom plate, and with it the gate, to vss in hold | the plates fall together, gently |
 | XMres_a, XMres_b | gate rise through two PMOS gated from the bottom plate | limit the switch's gate-drain voltage while the hold node catches up with a step |
 | XMoncas, XMfcas, XMpgcas, XMpgucas | cascodes with their gates on vdd | each holds a boosted node off a pull-down to vss |
@@ -346,11 +350,12 @@ compares the two records.
 
 ![Model against transistors](model_sfdr.png)
 
-At typical the model follows the transistors within the specification's 3 dB. It is optimistic
-by 3 to 5 dB at 1.5 V, slow, -40 C, where the switch turns off only when `hold` rises, about
-6.7 ns after clk. The model takes its aperture delay from ramps of one slope and assumes that
-a sine is sampled alike, which we expect to hold less well when the turn-off is slow. That was
-not analysed further. Its SNDR over 4096 samples is set by kT/C noise.
+At typical the model follows the transistors within the specification's 3 dB, and it does so
+at six of the other corners. Where the transistors reach 99 to 107 dB (ff_hot, ff at 1.95 V and
+-40 C, sf at 1.95 V and 125 C, ss at 1.5 V and 27 C, and ff_hot with high passives) the model is
+3.1 to 12.2 dB below them. There its SFDR comes from a few ps of aperture delay and a few aF of
+injected charge that vary over three levels of its block bench, which that bench resolves only
+at a reltol of 1e-5. Its SNDR over 4096 samples is set by kT/C noise.
 
 ## Curves
 
@@ -370,15 +375,11 @@ and each names its run.
 Rows that are not met stand in `signoff/pending` with their figures and the attempts made on
 each:
 
-- The sampling instant: its even part (56 ps at tt, 297 ps at fs, 1.5 V, -40 C with high
-  passives), its odd part, the switch opening after `hold` at 1.5 V, -40 C, and the
-  bottom plate's move before the opening. These belong to the turn-off, which is tipped by a kick
-  near the latch's trip point.
-- The model against the transistors at 1.5 V, slow, -40 C: 4.75 dB, and 5.96 dB with low
-  passives.
-- SFDR under mismatch at fs, 1.5 V, -40 C with high passives: 64.72 dB worst of 10 samples.
-- Pedestal variation at sf, 1.95 V, 125 C with low passives: 1.22 mV, from the channel
-  charge left at the bottom of the range.
-- Device voltage at ss, 1.95 V, 125 C with high passives: 1.989 V.
+- The bottom plate's move from vin before the switch opens: 83 to 143 mV, against 20 mV. The two
+  kicks put opposite charge on the floating plates, but `XMinp` opens first and the plates take
+  what does not cancel.
+- The model against the transistors where both are above 90 dB: up to 12.2 dB at ff_hot.
+- Device voltage at crossings of doc/crossings.md that are not corners of the configuration
+  (1.998 V at ss, 1.95 V, -40 C in the clock generator). That table was not rerun on this core.
 
 All are rows or corners of our own, not the specification's three corners and limits.

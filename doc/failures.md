@@ -299,6 +299,25 @@ delay from ramps of one slope and assumes that a sine is sampled alike. We expec
 when the switch turns off slowly, as it does here and at 1.5 V, slow, -40 C, where the model is
 3 to 5 dB optimistic, but this was not analysed further.
 
+With the up-kick onto the latch (the last entry of this file) that slip no longer shows: the kick
+starts the latch beyond its trip point, and a slow `XMlp` only finishes the flip. These slips were
+tried on that core, in the schematic and the drawn core alike, with the block bench at reltol
+1e-5 except where marked:
+
+| Slip | Model SFDR | Transistors' SFDR | Model pedestal variation | Outcome |
+|---|---|---|---|---|
+| `XMlp` drawn ten times too long (reltol 1e-4) | 99.8 dB | 99.5 dB | 0.41 mV | not shown |
+| `XMgb` drawn ten times too long (reltol 1e-4) | 88.7 dB | 87.9 dB | 0.12 mV | not shown |
+| switch drawn ten times too long (reltol 1e-4) | 78.1 dB | 80.7 dB | 2.71 mV | above 66 dB |
+| `XMkick_n` drawn ten times too long | 109.9 dB | 98.5 dB | 1.01 mV | not shown |
+| `XCup` bottom plate on vss | 67.5 dB | 68.1 dB | 0.68 mV | above 66 dB |
+| `XCdn` bottom plate on vss | 66.4 dB | 70.6 dB | 12.1 mV | caught by `model_pedestal`: `tests/faults/model_kick.patch` |
+| `XCb` ten times too short, the kick inverter on `track`, `XCup` on `fast` or `XCdn` on `kick_up` | | | | the switch no longer closes at every level, so no R_on can be fitted |
+
+A row of the project's own now holds the model's pedestal variation at tt to the specification's
+1 mV, and the model fault is the `XCdn` slip. It moves the model's SFDR by 35 dB and its pedestal
+by a factor of 40.
+
 ## Device voltage of 1.998 V in the clock generator at 1.95 V and -40 C
 
 `make crossings` put the largest device voltage of the crossings outside the configuration's
@@ -454,3 +473,13 @@ extracted core at the corners named:
 6 x 6 um. The committed core is step 6. Its figures at every corner are in the results of the
 README and the datasheet, and doc/temperatures.md has the SFDR across the temperature range at
 1.5 V. The two corners of this failure are corners of signoff/swath.toml.
+
+## SFDR bench near its numerical floor
+
+With the up-kick every corner gives 90 dB or more, and `make convergence` (doc/convergence.md)
+moved the sfdr figure by 0.6 dB at tt, 2.25 dB at ss_cold and 1.3 dB at fs, 1.5 V, -40 C with
+high passives when the time step was halved and reltol tightened to 1e-5, against an aim of
+0.5 dB. The figures are 24 dB or more above the specification's 66 dB, so the rows are not in
+doubt, but a comparison of two figures near 100 dB, as `model_match_corners` makes, moves by as
+much. The bench was left at its settings, because halving the step doubles the time of the
+longest bench in CI.
