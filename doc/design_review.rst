@@ -375,12 +375,12 @@ schematic runs otherwise, with the bench and corner named beside them.
        with no breakdown.
      - minor
      - The ``power`` bench puts the clock generator and the core on their own meters and splits
-       each into the 40 ns after each clk edge and the rest. Extracted at tt: 5.83 uW in all,
-       the clock generator 2.33 uW and each bootstrap 1.75 uW (0.87 after
-       the rising edge, 0.76 after the falling edge). Both are above their shares of the
-       plan's 5 uW (2 and 1.5 uW): the generator charges the edge-rate capacitors that hold its
-       lines near the rails and the drawn lines, and each bootstrap its kick and set-pulse
-       capacitors. The specification's 10 uW is met.
+       each into the 40 ns after each clk edge and the rest. Extracted at tt, with the up-kick:
+       8.24 uW in all, the clock generator 2.37 uW and each bootstrap 2.94 uW (1.02 after the
+       rising edge, 1.78 after the falling edge). Both are above their shares of the plan's
+       5 uW (2 and 1.5 uW): the generator charges the edge-rate capacitors that hold its lines
+       near the rails, and each bootstrap its two kick capacitors and its set-pulse capacitors.
+       The specification's 10 uW is met.
      - ``power`` (``p_clkgen_uw``, ``p_boot_uw`` and their edges), datasheet
    * - A5
      - Model minus transistors, extracted: +3.3 dB at ss_cold, +4.8 dB there with low passives,

@@ -164,7 +164,7 @@ def main(argv):
     parser.add_argument("--body", required=True, help="build folder of make body-options")
     parser.add_argument("--label", required=True, help="names the run, printed on every plot")
     parser.add_argument("--out", default="doc")
-    parser.add_argument("--worst", default="fs_cold_caphigh", help="corner of the spectrum")
+    parser.add_argument("--worst", default="tt_1v5_125c", help="corner of the spectrum")
     args = parser.parse_args(argv)
 
     out = Path(args.out)

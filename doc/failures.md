@@ -483,3 +483,14 @@ high passives when the time step was halved and reltol tightened to 1e-5, agains
 doubt, but a comparison of two figures near 100 dB, as `model_match_corners` makes, moves by as
 much. The bench was left at its settings, because halving the step doubles the time of the
 longest bench in CI.
+
+## Odd part of the sampling delay at tt, 1.5 V, 125 C
+
+The corner that `make temperatures` found lowest on the current core, tt at 1.5 V and 125 C
+(88.8 dB), became a corner of signoff/swath.toml. The `instant` bench gives an odd part of
+0.549 ns there, against the 0.5 ns of the project's own row, and 0.48 ns at most at the other
+eleven corners. The odd part is linear in vin and comes partly from the track lag through the
+switch's on-resistance. It cancels between the two sides and shows only as HD2 under mismatch
+between them. Its cause at this corner was not analysed, no attempt has been made on it yet, and
+the row stands in signoff/pending.
+
