@@ -124,7 +124,7 @@ Xload vhp vhn vdd 0 swath_cmp_load
 * Gear at 0.2 ns: the trapezoidal rule at 0.5 ns stopped on a time step too small at a source
 * move with the core as schematic at tt, and Gear at 0.5 ns did so at ff, 1.95 V, -40 C.
 * reltol 1e-5 in place of the configuration's 1e-4: the aperture delay and the injected charge
-* differ by a few ps and a few aF over the range, which is what sets SFDR near 100 dB, and at
+* differ by a few ps and some tens of aF over the range, which is what sets SFDR near 100 dB, and at
 * 1e-4 the model missed the transistors by 3.2 dB at tt.
 .option method=gear reltol=1e-5
 

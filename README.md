@@ -1,17 +1,17 @@
 # SWATH
 
 SWATH is a differential bootstrapped track-and-hold for the 10-bit telemetry SAR converter of a
-power-management chip on SKY130 (`sky130A`). It samples at 2 MS/s from one supply of 1.5 to
-1.95 V over -40 to 125 C, with a full scale of 2 Vpp differential around 0.75 V, and drives the
+power-management chip on SKY130 (`sky130A`). It samples at 2 MS/s from one supply of 1.5 to 1.95
+V over -40 to 125 C, with a full scale of 2 Vpp differential around 0.75 V, and drives the
 comparator input pair of the converter. It uses only 1.8 V devices and cap_mim_m3_1. Each
 sampling switch is a low-VT NMOS whose gate is bootstrapped to vin + k·VDD in track, so its VGS
-does not move with the input. The gate is switched by a latch supplied from the two plates of the
-flying capacitor. Two local kicks drive it past its trip point at the falling edge of `clk`, so
-the switch opens at an instant that does not move with the input, and the latch first pulls the
-gate to the bottom plate and only then, with the bottom plate, to vss. No device ever holds a boosted node against a rail. A
-small digital sequencer makes `clk` from the chip's 40 MHz system clock, and a behavioural model
-carries the sampler to long records. The datasheet, [doc/datasheet.md](doc/datasheet.md), is the
-document to read first.
+does not move with the input. The gate is switched by a latch supplied from the two plates of
+the flying capacitor. Two local kicks drive it past its trip point at the falling edge of `clk`,
+so the switch opens at an instant that does not move with the input, and the latch first pulls
+the gate to the bottom plate and only then, with the bottom plate, to vss. No device ever holds
+a boosted node against a rail. A small digital sequencer makes `clk` from the chip's 40 MHz
+system clock, and a behavioural model carries the sampler to long records. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), is the document to read first.
 
 ```
   sys_clk ──► swath_seq ──► clk, sample (to the converter)
@@ -166,7 +166,7 @@ buffer or a bare register on a short wire, take a device of the clock generator 
 | swath | spice/swath.spice | clock generator and core |
 | swath_clkgen | spice/swath_clkgen.spice | static-CMOS two-phase non-overlapping generator |
 | swath_core | spice/swath_core.spice | two bootstraps, two plain-body switches, two hold capacitors |
-| swath_boot | spice/swath_boot.spice | flying capacitor, plate-supplied latch, local kick driver and set pulse, gate driver, precharge |
+| swath_boot | spice/swath_boot.spice | flying capacitor, plate-supplied latch, two local kick drivers and set pulse, gate driver, precharge |
 | swath_switch | spice/swath_switch.spice | low-VT sampling NMOS, W = 1.2 um, body on vss |
 | swath_switch_dnw | spice/swath_switch_dnw.spice | sampling NMOS in deep n-well, W = 0.5 um, body on the bottom plate |
 | swath_cmp_load | spice/swath_cmp_load.spice | comparator input pair held in reset, a bench load |
@@ -269,12 +269,14 @@ first terminal and its met3 plate on the stiffer one.
 
 ![Drawn core](doc/layout.png)
 
-The bottom row holds the kick driver and the set pulse generator, with their PMOS in an n-well on
-vdd. The middle row starts with the switch and holds the NMOS of the latch, the set and input
-devices and the pre_g network. The top row holds the PMOS on the top plate in one floating n-well
-tied to top, beside Cb. The small capacitors sit next to the nets that they load: Cgb left of the
-top row, between the short gate track and the bottom plate, and Cdn, Cdelay and Cdelay_mid over
-the kick driver and the set pulse devices, whose tracks their vss and kick plates cover.
+The bottom row holds the two kick drivers and the set pulse generator, with their PMOS in an
+n-well on vdd. The middle row starts with the switch and holds the NMOS of the latch, the set
+and input devices and the pre_g network. The top row holds the PMOS on the top plate in one
+floating n-well tied to top, beside Cb. The small capacitors sit next to the nets that they
+load: Cgb left of the top row, between the short gate track and the bottom plate, and Cdn,
+Cdelay and Cdelay_mid over the kick driver and the set pulse devices, whose tracks their vss and
+kick plates cover. Cup sits above the top row, clear of every track of pre_g, with its kick_up
+plate joined by the innermost riser.
 
 The devices are listed in one table at the top of the script (`BOOT`), placed in rows (`ROWS`)
 and joined by met2 tracks in the listed order, with met1 stubs from the terminals. Devices in
@@ -285,6 +287,9 @@ the tracks they reach are placed by `CAPS`. The band orders and the gap follow t
 
 - latch and fast are never neighbours, because the coupling between them works against the latch
   when it flips.
+- pre_g is never beside latch or kick_up, in a band or as a riser. Over the top row, Cup's plate
+  and the kick_up and latch tracks coupled 4.3 fF onto pre_g and put 2.19 V across XMpgucas at
+  ff, 1.95 V, -40 C.
 - vdd runs between hold and hold_b. Side by side they coupled 10.9 fF, and `hold_b`, which
   switches one stage earlier, pushed `hold` up to 0.12 V past vdd.
 - track_b runs between vss and a short net, not beside another clock or a long logic net.
@@ -294,24 +299,25 @@ the tracks they reach are placed by `CAPS`. The band orders and the gap follow t
 
 | Figure | Value |
 |---|---|
-| Size | 142.62 x 24.50 um (3494 um2) |
+| Size | 150.42 x 32.60 um (4904 um2) |
 | DRC, KLayout deck and Magic full rules | no errors |
 | LVS against the schematic | match |
-| Extracted wiring on gatep, gaten | 5.3 fF |
-| on top | 31.8 fF, 23.1 fF of it to bottom |
-| on bottom | 50.3 fF, 16.7 fF of it to vss |
-| on latch, fast, kick | 12.3 fF, 15.1 fF, 8.5 fF |
+| Extracted wiring on gatep, gaten | 5.1 fF |
+| on top | 32.8 fF, 23.1 fF of it to bottom |
+| on bottom | 52.8 fF, 17.0 fF of it to vss |
+| on latch, fast, kick, kick_up | 19.9 fF, 17.2 fF, 13.5 fF, 17.5 fF |
 | on vhp, vhn | 47.4 fF, nearly all to vss |
-| from gate, fast and vin to the hold node | 0.091 fF, 0.051 fF, 0.22 fF |
-| on track_b, hold, hold_b | 30.2 fF, 29.7 fF, 27.2 fF, both sides together |
-| between hold and hold_b | 1.8 fF |
+| from gate, fast and vin to the hold node | 0.091 fF, 0.050 fF, 0.22 fF |
+| on track_b, hold, hold_b | 33.0 fF, 30.0 fF, 27.1 fF, both sides together |
+| between hold and hold_b | 1.9 fF |
 
-The figures come from `signoff run signoff/swath_core.toml` and the capacitors of its extracted
-netlist (`build/signoff/swath_core/netlists/swath_core.spice`). Magic counts the met4 over each
-capm as wiring to the met3 plate, which is most of the load on vh and between top and bottom.
-The configuration judges the core alone with the `core_settle` bench (the settling stimulus,
-clocks from `swath_clkgen`). Its error is 0.00017 mV at tt, 0.00056 mV at ss_cold and 0.0152 mV at
-ff_hot, extracted, against a limit of 1 mV.
+The figures come from the capacitors of the core's extracted netlist in the signoff run of
+signoff/swath.toml at 9f1b903 (`cells.spice` of any bench folder) and from `signoff run
+signoff/swath_core.toml`. Magic counts the met4 over each capm as wiring to the met3 plate,
+which is most of the load on vh and between top and bottom. The configuration judges the core
+alone with the `core_settle` bench (the settling stimulus, clocks from `swath_clkgen`). Its
+error is 0.00018 mV at tt, 0.00057 mV at ss_cold and 0.038 mV at ff_hot, extracted, against a
+limit of 1 mV (signoff run of signoff/swath_core.toml in a fresh clone of a926a84).
 
     make layout          # build/layout/swath_core.gds
     make layout-png      # doc/layout.png

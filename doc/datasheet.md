@@ -143,8 +143,7 @@ conversion on `sample`, 25 ns after `clk` falls, which keeps that hold time with
 `clk` leaves `swath_seq` through the flow's output buffer (sky130_fd_sc_hd__clkdlybuf4s50_1).
 Drive it from that output with at least the 20 fF of wire that the sequencer's constraints
 assume. Faster edges, such as a strong buffer or a bare register on a short wire, take a device
-of the clock generator past 1.98 V at 1.95 V, fast, 125 C, because the edge couples through the
-gate-drain overlap of a NOR input PMOS into its stack node. The benches drive `clk` with 0.5 ns
+of the clock generator past 1.98 V at 1.95 V, fast, 125 C. The benches drive `clk` with 0.5 ns
 ramps.
 
 Where the input is effectively sampled is measured by the `instant` bench: the source ramps at 3
@@ -362,12 +361,12 @@ compares the two records.
 
 ![Model against transistors](model_sfdr.png)
 
-At typical the model follows the transistors within the specification's 3 dB, and it does so
-at six of the other corners. Where the transistors reach 99 to 107 dB (ff_hot, ff at 1.95 V and
--40 C, sf at 1.95 V and 125 C, ss at 1.5 V and 27 C, and ff_hot with high passives) the model is
-3.1 to 12.2 dB below them. There its SFDR comes from a few ps of aperture delay and a few aF of
-injected charge that vary over three levels of its block bench, which that bench resolves only
-at a reltol of 1e-5. Its SNDR over 4096 samples is set by kT/C noise.
+At typical the model follows the transistors within the specification's 3 dB, and it does so at
+six of the other corners. Where the transistors reach 99 to 107 dB (ff_hot, ff at 1.95 V and -40
+C, sf at 1.95 V and 125 C, ss at 1.5 V and 27 C, and ff_hot with high passives) the model is 3.1
+to 12.2 dB below them. There its SFDR comes from a few ps of aperture delay and some tens of aF
+of injected charge that vary over three levels of its block bench, which that bench resolves
+only at a reltol of 1e-5. Its SNDR over 4096 samples is set by kT/C noise.
 
 ## Curves
 

@@ -431,11 +431,11 @@ line within its row.
 ## SFDR of 62.5 dB at 1.5 V and 27 C, and the up-kick onto the latch
 
 The configuration's corners sat at the temperature ends, and the sfdr bench gave 73.8 dB at
-ss, 1.5 V, -40 C and 76 dB at 125 C. Between the ends it was lower: 62.54 dB at ss, 1.5 V, 27 C
+ss, 1.5 V, -40 C (signoff run at 6e5a68c). Between the ends it was lower: 62.54 dB at ss, 1.5 V, 27 C
 with high passives (`signoff sim signoff/swath.toml sfdr --corner ss_cold --at temp=27`, drawn
 core extracted). The `instant` bench there gave an even part of 424 ps and an odd part of 1.60 ns,
-and the switch opened 1.27 ns after `hold` rose. The spectrum was odd-order, as the even part
-predicts (HD3 of about b·A²·ω/4).
+and the switch opened 1.27 ns after `hold` rose. The largest spur was HD3 (bin 29), as the even
+part predicts (b·A²·ω/4).
 
 The kick left `fast` 0.22 to 0.34 V above the bottom plate, so `XMlp` had about 0.3 V of
 overdrive on the 1.3 V between the plates. It lifted `latch`, loaded by 25 fF, at 0.2 to 0.4 V/ns,
@@ -469,17 +469,17 @@ extracted core at the corners named:
 | 5 | `XMln` 1 um, `kick_up` pull-down of 1.5, 2.2 and 3 um | 1.98 to 2.00 V either way: a weak pull-down lets a full-scale step in track drag `kick_up` below vss through `XCup`, a strong one pushes `latch` below the bottom plate at track start |
 | 6 | `XMkup_n` 2.2 um gated by `set_delay`, `XMkup_p` 6 um | 1.973 to 1.974 V at ff_hot, ff_hot with high passives and ff, 1.95 V, -40 C; even part 2.8 ps at tt and 3.8 ps at ss_cold with low passives |
 
-`XCup` of 5 x 5 um with the step 6 driver gave 104 ps at ss_cold with low passives, so it stays at
+`XCup` of 5 x 5 um with the step 5 driver gave 104 ps at ss_cold with low passives, so it stays at
 6 x 6 um. The committed core is step 6. Its figures at every corner are in the results of the
 README and the datasheet, and doc/temperatures.md has the SFDR across the temperature range at
 1.5 V. The two corners of this failure are corners of signoff/swath.toml.
 
 ## SFDR bench near its numerical floor
 
-With the up-kick every corner gives 90 dB or more, and `make convergence` (doc/convergence.md)
+With the up-kick every corner gives 88.8 dB or more, and `make convergence` (doc/convergence.md)
 moved the sfdr figure by 0.6 dB at tt, 2.25 dB at ss_cold and 1.3 dB at fs, 1.5 V, -40 C with
 high passives when the time step was halved and reltol tightened to 1e-5, against an aim of
-0.5 dB. The figures are 24 dB or more above the specification's 66 dB, so the rows are not in
+0.5 dB. The figures are 22 dB or more above the specification's 66 dB, so the rows are not in
 doubt, but a comparison of two figures near 100 dB, as `model_match_corners` makes, moves by as
 much. The bench was left at its settings, because halving the step doubles the time of the
 longest bench in CI.
