@@ -54,13 +54,13 @@ KIT_RESCAP = "$PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_{0}__cap_{0}{1}.spice"
 
 # convergence: the sfdr bench as it is, and with half the time step and a tenfold reltol
 CONVERGENCE_CORNERS = ["tt", "ss_cold", "fs_cold_caphigh"]
+TIGHT_RELTOL = "1e-5"
+CONVERGENCE_AIM_DB = 0.5
 
 # SFDR between the temperature ends at the low supply, each process with its own passives
 SWEEP_PROCESSES = {"tt": None, "ss": "high", "ff": "low"}
 SWEEP_SUPPLY = 1.5
 SWEEP_TEMPERATURES = [-40, 0, 10, 20, 27, 35, 45, 60, 85, 125]
-TIGHT_RELTOL = "1e-5"
-CONVERGENCE_AIM_DB = 0.5
 
 # a figure printed by echo or print, or by meas with its instant or window after it
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -698,7 +698,7 @@ def temperature_table(workers):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", choices=["body", "boot", "crossings", "convergence",
-                                              "temperatures"])
+                                          "temperatures"])
     parser.add_argument("--jobs", type=int, default=4, help="parallel runs, one thread each")
     parser.add_argument("--schematic", action="store_true",
                         help="simulate the drawn core's schematic, not its extraction")
